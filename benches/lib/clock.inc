@@ -1,0 +1,8 @@
+* CHOPPING CLOCK
+* 40 kHz, 5 ns edges, 100 ns between one phase's fall and the other's rise
+vph1 ph1 0 pulse(0 {vdd} 50n 5n 5n 12.39u 25u)
+vph2 ph2 0 pulse(0 {vdd} 12.55u 5n 5n 12.39u 25u)
+
+* RESET
+* rst_n is released at 50 us; the logic lets it go on the next ph1 edge.
+vrst rst_n 0 pwl(0 0 50u 0 50.005u {vdd})

@@ -1,0 +1,23 @@
+* phachop supply power, mean over a transient, range set by hg
+.include netlist/channel.spice
+.include benches/lib/electrodes.inc
+.include benches/lib/clock.inc
+
+* STIMULUS
+vsig vsig 0 0
+vcmsig vcmsig 0 0
+vhg hg 0 {hg*vdd}
+
+xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
+
+.control
+save i(vdd) v(vdd)
+tran 0.25u 1.55m 0 0.25u
+
+* MEAN OVER 20 CHOPPER PERIODS
+let psup = -v(vdd)*i(vdd)
+meas tran pavg avg psup from=1.05m to=1.55m
+let power_uw = 1e6*pavg
+echo "power_uw = $&power_uw"
+.endc
+.end

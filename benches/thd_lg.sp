@@ -1,0 +1,35 @@
+* phachop low-gain THD, 40 mVpp differential at 1 kHz
+.include netlist/channel.spice
+.include benches/lib/electrodes.inc
+.include benches/lib/clock.inc
+
+* STIMULUS
+vsig vsig 0 sin(0 20m 1k)
+vcmsig vcmsig 0 0
+vhg hg 0 0
+
+xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
+
+.control
+save v(outp) v(outn)
+tran 0.25u 3.05m 0 0.25u
+
+* HARMONICS 2 TO 9 OF THE LAST PERIOD
+* The 40 kHz ripple is harmonic 40, outside the ten that fourier reports.
+set fourgridsize=4000
+let vo = v(outp) - v(outn)
+fourier 1k vo
+let thd_db = 20*log10(thd11/100)
+echo "thd_db = $&thd_db"
+
+* COMMON MODE AT THE TONE'S PEAKS
+let vc = (v(outp) + v(outn))/2
+meas tran tmax max_at vo from=2.05m to=3.05m
+meas tran tmin min_at vo from=2.05m to=3.05m
+meas tran cmavg avg vc from=2.05m to=3.05m
+meas tran cmhi find vc at=$&tmax
+meas tran cmlo find vc at=$&tmin
+let cm_err_mv = 1000*max(abs(cmhi - cmavg), abs(cmlo - cmavg))
+echo "cm_err_mv = $&cm_err_mv"
+.endc
+.end
