@@ -10,7 +10,7 @@ LOGIC := build/chop_ctrl/chop_ctrl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic tt test signoff check clean
+.PHONY: all netlists logic tt test signoff check area clean
 
 all: netlists logic
 
@@ -36,6 +36,11 @@ $(LOGIC): build/chop_ctrl/chop_ctrl.json scripts/yosys_spice.py
 # MAIN JOB: the whole channel through high, low, high gain at typical
 tt: all
 	signoff sim signoff/phachop.toml modes --corner tt
+
+# AREA ESTIMATE from the schematic devices, logic from synthesis
+area: all
+	$(PYTHON) scripts/area.py $(NETLISTS) netlist/channel.spice --top channel \
+	  --cell chop_ctrl=$$(awk '/Chip area/ {print $$NF}' build/chop_ctrl/stat.txt)
 
 # TESTS
 test:

@@ -1,7 +1,7 @@
 * phachop CMRR at 200 Hz in the high-gain range, one mismatch sample
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
-.include benches/lib/clock.inc
+.include benches/lib/phases.inc
 
 * STIMULUS
 * 1 mVpp differential until 6 ms, ending on a zero crossing, window 1 to 6 ms.
@@ -9,9 +9,11 @@
 * tone's tail has died away.
 bsig vsig 0 v = time < 6m ? 0.5m*sin(2*pi*200*(time - 1m)) : 0
 bcm vcmsig 0 v = time < 6m ? 0 : 50m*sin(2*pi*200*(time - 6m))
-vhg hg 0 {vdd}
+vhgq hg_q 0 {vdd}
+vhgqn hg_qn 0 0
 
-xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
+xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
++ c1 c1_n c2 c2_n d1 d2 hg_q hg_qn rst channel_core
 
 .control
 save v(outp) v(outn) v(sp) v(sn) v(inp) v(inn)

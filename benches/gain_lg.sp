@@ -1,15 +1,17 @@
 * phachop low-gain midband gain at 1 kHz, chopper running
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
-.include benches/lib/clock.inc
+.include benches/lib/phases.inc
 
 * STIMULUS
 * 10 mVpp differential at 1 kHz; the window is two periods after 1 ms of settling.
 vsig vsig 0 sin(0 5m 1k)
 vcmsig vcmsig 0 0
-vhg hg 0 0
+vhgq hg_q 0 0
+vhgqn hg_qn 0 {vdd}
 
-xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
+xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
++ c1 c1_n c2 c2_n d1 d2 hg_q hg_qn rst channel_core
 
 .control
 save v(outp) v(outn) v(sp) v(sn)

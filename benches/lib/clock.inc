@@ -1,6 +1,7 @@
 * CHOPPING CLOCK
-* 40 kHz, 5 ns edges, 100 ns between one phase's fall and the other's rise
-vph1 ph1 0 pulse(0 {vdd} 50n 5n 5n 12.39u 25u)
+* 40 kHz, 5 ns edges, 100 ns between one phase's fall and the other's rise.
+* ph1 starts high so that the operating point has every chopper closed.
+vph1 ph1 0 pulse({vdd} 0 12.445u 5n 5n 12.6u 25u)
 vph2 ph2 0 pulse(0 {vdd} 12.55u 5n 5n 12.39u 25u)
 
 * RESET
