@@ -1,6 +1,7 @@
 * phachop high-gain bandwidth and input-referred noise, choppers held
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
+.include benches/lib/dcloop_core.inc
 .include benches/lib/held.inc
 
 * STIMULUS

@@ -1,6 +1,7 @@
 * phachop channel function: a 100 Hz high-gamma tone from reset release
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
+.include benches/lib/oploop_channel.inc
 .include benches/lib/clock.inc
 
 * STIMULUS

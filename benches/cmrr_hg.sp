@@ -1,6 +1,7 @@
 * phachop CMRR at 200 Hz in the high-gain range, one mismatch sample
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
+.include benches/lib/oploop_core.inc
 .include benches/lib/phases.inc
 
 * STIMULUS

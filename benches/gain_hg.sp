@@ -1,6 +1,7 @@
 * phachop high-gain midband gain at 200 Hz, chopper running
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
+.include benches/lib/oploop_core.inc
 .include benches/lib/phases.inc
 
 * STIMULUS

@@ -1,6 +1,7 @@
 * phachop low-gain midband gain at 1 kHz, chopper running
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
+.include benches/lib/oploop_core.inc
 .include benches/lib/phases.inc
 
 * STIMULUS

@@ -1,6 +1,7 @@
 * phachop range sequence: high, low, high gain in one run, 200 Hz tone
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
+.include benches/lib/oploop_channel.inc
 .include benches/lib/clock.inc
 
 * STIMULUS

@@ -1,6 +1,7 @@
 * phachop supply power, mean over a transient, range set by hg
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
+.include benches/lib/oploop_channel.inc
 .include benches/lib/clock.inc
 
 * STIMULUS

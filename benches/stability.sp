@@ -1,6 +1,7 @@
 * phachop loop stability, choppers held, range set by hg
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
+.include benches/lib/dcloop_core.inc
 .include benches/lib/held.inc
 
 * STIMULUS

@@ -1,6 +1,7 @@
 * phachop low-gain THD, 40 mVpp differential at 1 kHz
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
+.include benches/lib/oploop_core.inc
 .include benches/lib/phases.inc
 
 * STIMULUS
