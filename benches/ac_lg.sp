@@ -15,11 +15,10 @@ xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 
 * SERVO DC POINT
 * With the choppers held the servo integrator has no DC loop. Bench-only
-* inductors hold its integrating nodes at their settled value and are open
-* at every frequency of interest.
-lservop xdut.xservo.intp servo_set 1e15
-lservon xdut.xservo.intn servo_set 1e15
-vservo servo_set 0 {vdd/2}
+* inductors hold its outputs at the offset-free settled value, vcm_out on
+* both sides, and are open at every frequency of interest.
+lservop xdut.hpp xdut.vcm_out 1e15
+lservon xdut.hpn xdut.vcm_out 1e15
 
 .control
 ac dec 20 1 1meg
@@ -30,7 +29,7 @@ meas ac bw_hz when gdb=$&target fall=1
 echo "gain_db = $&g1k"
 echo "bw_hz = $&bw_hz"
 
-noise v(outp,outn) vsig dec 20 1 40k 1
+noise v(outp,outn) vsig dec 20 1 50k 1
 setplot noise1
 set filetype=ascii
 write noise.raw

@@ -23,9 +23,11 @@ vsvn svn outn dc 0 ac 0
 vcmfb vcmfb_i vcmfb_o dc 0 ac 0
 
 * SERVO DC POINT
-lservop xdut.xservo.intp servo_set 1e15
-lservon xdut.xservo.intn servo_set 1e15
-vservo servo_set 0 {vdd/2}
+* With the choppers held the servo integrator has no DC loop. Bench-only
+* inductors hold its outputs at the offset-free settled value, vcm_out on
+* both sides, and are open at every frequency of interest.
+lservop xdut.hpp xdut.vcm_out 1e15
+lservon xdut.hpn xdut.vcm_out 1e15
 
 .control
 * DIFFERENTIAL LOOP
