@@ -2,6 +2,7 @@
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
 .include benches/lib/dcloop_core.inc
+.include benches/lib/servo_dc.inc
 .include benches/lib/held.inc
 
 * STIMULUS
@@ -13,12 +14,6 @@ vhgqn hg_qn 0 0
 xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 + c1 c1_n c2 c2_n d1 d2 hg_q hg_qn rst channel_core
 
-* SERVO DC POINT
-* With the choppers held the servo integrator has no DC loop. Bench-only
-* inductors hold its outputs at the offset-free settled value, vcm_out on
-* both sides, and are open at every frequency of interest.
-lservop xdut.hpp xdut.vcm_out 1e15
-lservon xdut.hpn xdut.vcm_out 1e15
 
 .control
 ac dec 20 1 1meg

@@ -13,6 +13,8 @@ bcm vcmsig 0 v = time < 6m ? 0 : 50m*sin(2*pi*200*(time - 6m))
 vhgq hg_q 0 {vdd}
 vhgqn hg_qn 0 0
 
+.param hpset = 0
+
 xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 + c1 c1_n c2 c2_n d1 d2 hg_q hg_qn rst channel_core
 

@@ -16,29 +16,28 @@ xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 + c1 c1_n c2 c2_n d1 d2 hg_q hg_qn rst channel_core
 
 * SERVO START
-* The servo outputs start at hpset, differential, around its own output
-* common mode (0.525 vdd). Settled, Chp cancels Cin's offset charge, so the
-* seed is -vos Cin/Chp; two 1 ms runs then correct it by the output's mean.
+* The servo outputs start at hpset, differential, around vcm_out. Settled,
+* Chp cancels Cin's offset charge, so the seed is -vos Cin/Chp; two 1 ms
+* runs then correct it by the output's mean.
 .param hpset = {-2*vos}
 .csparam hpseed = {-2*vos}
-.ic v(xdut.hpp)={0.525*vdd + hpset/2} v(xdut.hpn)={0.525*vdd - hpset/2}
 
 .control
 save v(outp) v(outn) v(sp) v(sn) v(xdut.vip) v(xdut.vin) v(xdut.hpp) v(xdut.hpn) v(vdd)
 
 * SEARCH
-let hp = hpseed
-let pass = 0
-while pass < 2
+* Figures are kept in shell variables, because every tran makes a new plot.
+set hp = "$&hpseed"
+repeat 2
   tran 0.25u 1m 0 0.25u
   let vo = v(outp) - v(outn)
   meas tran odc avg vo from=0.5m to=1m
-  let hp = hp - odc/50
-  alterparam hpset = $&hp
+  let next = $hp - odc/50
+  set hp = "$&next"
+  alterparam hpset = $hp
   reset
-  let pass = pass + 1
 end
-echo "hp_v = $&hp"
+echo "hp_v = $hp"
 
 * GAIN WITH THE OFFSET
 tran 0.25u 6.05m 0 0.25u
@@ -54,6 +53,7 @@ meas tran oc integ voc from=1.05m to=6.05m
 meas tran is integ vis from=1.05m to=6.05m
 meas tran ic integ vic from=1.05m to=6.05m
 let gain_db = 10*log10((os^2 + oc^2)/(is^2 + ic^2))
+set gain = "$&gain_db"
 
 * VIRTUAL GROUND 1 US AFTER CHOPPER EDGES
 let vg = v(xdut.vip) - v(xdut.vin)
@@ -70,6 +70,8 @@ meas tran hpp avg v(xdut.hpp) from=1.05m to=6.05m
 meas tran hpn avg v(xdut.hpn) from=1.05m to=6.05m
 meas tran vsup avg v(vdd) from=1.05m to=6.05m
 let servo_margin_mv = 1000*min(min(hpp, hpn) - 0.25, vsup - 0.25 - max(hpp, hpn))
+echo "vg_step_mv = $&vg_step_mv"
+echo "servo_margin_mv = $&servo_margin_mv"
 
 * OFFSET-FREE GAIN
 alterparam vos = 0
@@ -89,11 +91,9 @@ meas tran is0 integ vis from=1.05m to=6.05m
 meas tran ic0 integ vic from=1.05m to=6.05m
 let gain0_db = 10*log10((os0^2 + oc0^2)/(is0^2 + ic0^2))
 
-let gain_shift_db = abs(gain_db - gain0_db)
-echo "gain_db = $&gain_db"
+let gain_shift_db = abs($gain - gain0_db)
+echo "gain_db = $gain"
 echo "gain0_db = $&gain0_db"
 echo "gain_shift_db = $&gain_shift_db"
-echo "vg_step_mv = $&vg_step_mv"
-echo "servo_margin_mv = $&servo_margin_mv"
 .endc
 .end

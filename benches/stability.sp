@@ -2,6 +2,7 @@
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
 .include benches/lib/dcloop_core.inc
+.include benches/lib/servo_dc.inc
 .include benches/lib/held.inc
 
 * STIMULUS
@@ -22,12 +23,6 @@ vsvp svp outp dc 0 ac 0
 vsvn svn outn dc 0 ac 0
 vcmfb vcmfb_i vcmfb_o dc 0 ac 0
 
-* SERVO DC POINT
-* With the choppers held the servo integrator has no DC loop. Bench-only
-* inductors hold its outputs at the offset-free settled value, vcm_out on
-* both sides, and are open at every frequency of interest.
-lservop xdut.hpp xdut.vcm_out 1e15
-lservon xdut.hpn xdut.vcm_out 1e15
 
 .control
 * DIFFERENTIAL LOOP

@@ -75,12 +75,12 @@ T {0.1 uA sink} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 520 0 0 {name=MD1 l=4u w=6.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 550 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 520 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 490 0 0 {name=l43 sig_type=std_logic lab=vcm_in}
-C {lab_pin.sym} 380 520 0 0 {name=l44 sig_type=std_logic lab=vcm_in}
-T {diode stack, own wells: vcm_in = vcm_out / 2} 400 560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 490 0 0 {name=l43 sig_type=std_logic lab=dmid}
+C {lab_pin.sym} 380 520 0 0 {name=l44 sig_type=std_logic lab=dmid}
+T {diode stack, own wells} 400 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 520 0 0 {name=MD2 l=4u w=6.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 550 0 0 {name=l45 sig_type=std_logic lab=vcm_in}
-C {lab_pin.sym} 700 520 0 0 {name=l46 sig_type=std_logic lab=vcm_in}
+C {lab_pin.sym} 740 550 0 0 {name=l45 sig_type=std_logic lab=dmid}
+C {lab_pin.sym} 700 520 0 0 {name=l46 sig_type=std_logic lab=dmid}
 C {lab_pin.sym} 740 490 0 0 {name=l47 sig_type=std_logic lab=vcm_out}
 C {lab_pin.sym} 740 520 0 0 {name=l48 sig_type=std_logic lab=vcm_out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 520 0 0 {name=MD3 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -102,3 +102,15 @@ C {sg13g2_pr/cap_cmim.sym} 360 780 0 0 {name=CVI model=cap_cmim w=25.8e-6 l=25.8
 C {lab_pin.sym} 360 750 0 0 {name=l59 sig_type=std_logic lab=vcm_in}
 C {lab_pin.sym} 360 810 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {1 pF} 400 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 780 0 0 {name=MVF l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 750 0 0 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 780 0 0 {name=l62 sig_type=std_logic lab=vcm_out}
+C {lab_pin.sym} 740 810 0 0 {name=l63 sig_type=std_logic lab=vcm_in}
+C {lab_pin.sym} 740 780 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {follower: vcm_in sits one low-density Vgs under vcm_out and drops with it at slow corners, where the input pair needs the headroom} 760 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 780 0 0 {name=MVS l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 750 0 0 {name=l65 sig_type=std_logic lab=vcm_in}
+C {lab_pin.sym} 1060 780 0 0 {name=l66 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1100 810 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 780 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {25 nA sink, stiff against the 2 nA of the OTA's pseudo-resistor replica} 1120 820 0 0 0.2 0.2 {}

@@ -1,10 +1,18 @@
-* DC LOOP FOR THE OPERATING POINT
-* Cin and Cfb leave the OTA open at DC, so its operating point has no loop.
-* Bench-only switches close one from the outputs to the OTA inputs for the
-* operating point and open 1 ns into the transient, before the first edge.
+* DC LOOPS FOR THE OPERATING POINT
+* Cin, Cfb and Chp leave the OTA and the servo integrator open at DC, so
+* their operating point has no loop. Bench-only switches close the OTA's
+* from its outputs to its inputs, hold the integrator's inputs at its
+* reference and its outputs at hpset (differential) around vcm_out, and open
+* 1 ns into the transient, before the first chopper edge. The deck sets hpset.
 bopp opp 0 v = v(xdut.vcm_in) + v(outn) - v(xdut.vcm_out)
 bopn opn 0 v = v(xdut.vcm_in) + v(outp) - v(xdut.vcm_out)
+bhpp hppop 0 v = v(xdut.vcm_out) + hpset/2
+bhpn hpnop 0 v = v(xdut.vcm_out) - hpset/2
 vopen open 0 pwl(0 1 1n 1 2n 0)
 sopp opp xdut.vip open 0 opsw
 sopn opn xdut.vin open 0 opsw
+ssump xdut.xservo.l1r xdut.xservo.sump open 0 opsw
+ssumn xdut.xservo.l1r xdut.xservo.sumn open 0 opsw
+shpp hppop xdut.hpp open 0 opsw
+shpn hpnop xdut.hpn open 0 opsw
 .model opsw sw vt=0.5 vh=0 ron=1k roff=1e18

@@ -15,3 +15,5 @@ With the regulated cascode the OTA's own currents track well (tops 0.46 µA, pai
 The strongly degenerated pair leaves the largest static error, and the lightly degenerated one lets the common mode move with a large differential signal, because one sense pair runs out of range at the tone's peaks. We keep W 0.3 µm, L 50 µm. The cure for both is a ratio that tracks: the vcmfb diode runs at 0.3 V drain while the common-mode sinks sit at 0.2 V.
 
 In the chopped transients (schematic, ideal bench choppers) the common mode sits -1 mV off vcm_out at tt, +23 mV at slow_cold and -23 mV at fast_hot in high gain with a small tone. With the low-gain tone of 0.4 V peak differential it moves to -21 mV, +32 mV and -47 mV. Both exceed the ±20 mV we aim for at the outer corners.
+
+The degenerated sense pairs described here have since been replaced by plain pairs, because they ran out of range at the low-gain tone's peaks (see the note on CMFB sense range).
