@@ -17,6 +17,9 @@ xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 + c1 c1_n c2 c2_n d1 d2 hg_q hg_qn rst channel_core
 
 .control
+* A 2 ms pseudo-transient settles the nanoampere reference nodes wherever
+* the true operating point fails.
+optran 1 1 1 1u 2m 0
 save v(outp) v(outn) v(sp) v(sn)
 tran 0.25u 6.05m 0 0.25u
 

@@ -14,6 +14,9 @@ vhg hg 0 pwl(0 {vdd} 6m {vdd} 6.005m 0 12m 0 12.005m {vdd})
 xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
 
 .control
+* A 2 ms pseudo-transient settles the nanoampere reference nodes wherever
+* the true operating point fails.
+optran 1 1 1 100n 2m 0
 save v(outp) v(outn) v(sp) v(sn)
 tran 0.25u 18m 0 0.25u
 

@@ -12,6 +12,9 @@ vhg hg 0 {hg*vdd}
 xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
 
 .control
+* A 2 ms pseudo-transient settles the nanoampere reference nodes wherever
+* the true operating point fails.
+optran 1 1 1 100n 2m 0
 save i(vdd) v(vdd)
 tran 0.25u 1.55m 0 0.25u
 

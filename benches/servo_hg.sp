@@ -23,6 +23,9 @@ xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 .csparam hpseed = {-2*vos}
 
 .control
+* A 2 ms pseudo-transient settles the nanoampere reference nodes wherever
+* the true operating point fails.
+optran 1 1 1 1u 2m 0
 save v(outp) v(outn) v(sp) v(sn) v(xdut.vip) v(xdut.vin) v(xdut.hpp) v(xdut.hpn) v(vdd)
 
 * SEARCH
