@@ -6,8 +6,8 @@
 
 * STIMULUS
 * 1 mVpp differential until 6 ms, ending on a zero crossing, window 1 to 6 ms.
-* 100 mVpp common mode from 6 ms, window 7 to 12 ms, after the differential
-* tone's tail has died away.
+* 100 mVpp common mode from 6 ms, window 6.5 to 11.5 ms, after three time
+* constants of the differential tone's tail.
 bsig vsig 0 v = time < 6m ? 0.5m*sin(2*pi*200*(time - 1m)) : 0
 bcm vcmsig 0 v = time < 6m ? 0 : 50m*sin(2*pi*200*(time - 6m))
 vhgq hg_q 0 {vdd}
@@ -23,7 +23,7 @@ xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 * the true operating point fails.
 optran 1 1 1 1u 2m 0
 save v(outp) v(outn) v(sp) v(sn) v(inp) v(inn)
-tran 0.25u 12m 0 0.25u
+tran 0.25u 11.5m 0 0.25u
 
 let f0 = 200
 let vo = v(outp) - v(outn)
@@ -45,10 +45,10 @@ meas tran dc1 integ vdc from=1m to=6m
 let adm = sqrt((os1^2 + oc1^2)/(ds1^2 + dc1^2))
 
 * COMMON-MODE WINDOW
-meas tran os2 integ vos from=7m to=12m
-meas tran oc2 integ voc from=7m to=12m
-meas tran cs2 integ vcs from=7m to=12m
-meas tran cc2 integ vcc from=7m to=12m
+meas tran os2 integ vos from=6.5m to=11.5m
+meas tran oc2 integ voc from=6.5m to=11.5m
+meas tran cs2 integ vcs from=6.5m to=11.5m
+meas tran cc2 integ vcc from=6.5m to=11.5m
 let acm = sqrt((os2^2 + oc2^2)/(cs2^2 + cc2^2))
 
 let gain_db = 20*log10(adm)

@@ -17,8 +17,8 @@ xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 
 * SERVO START
 * The servo outputs start at hpset, differential, around vcm_out. Settled,
-* Chp cancels Cin's offset charge, so the seed is -vos Cin/Chp; two 1 ms
-* runs then correct it by the output's mean.
+* Chp cancels Cin's offset charge, so the seed is -vos Cin/Chp; one 1 ms
+* run then corrects it by the output's mean.
 .param hpset = {-2*vos}
 .csparam hpseed = {-2*vos}
 
@@ -31,15 +31,13 @@ save v(outp) v(outn) v(sp) v(sn) v(xdut.vip) v(xdut.vin) v(xdut.hpp) v(xdut.hpn)
 * SEARCH
 * Figures are kept in shell variables, because every tran makes a new plot.
 set hp = "$&hpseed"
-repeat 2
-  tran 0.25u 1m 0 0.25u
-  let vo = v(outp) - v(outn)
-  meas tran odc avg vo from=0.5m to=1m
-  let next = $hp - odc/50
-  set hp = "$&next"
-  alterparam hpset = $hp
-  reset
-end
+tran 0.25u 1m 0 0.25u
+let vo = v(outp) - v(outn)
+meas tran odc avg vo from=0.5m to=1m
+let next = $hp - odc/50
+set hp = "$&next"
+alterparam hpset = $hp
+reset
 echo "hp_v = $hp"
 
 * GAIN WITH THE OFFSET

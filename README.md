@@ -87,7 +87,7 @@ The tests, which build everything from source, run the scripts' tests and the wh
 
 ## Simulation time
 
-The benches are budgeted in chopper periods of 25 µs, about 12,000 in a whole run, with tmax 0.25 µs and reltol 1e-3. Measured on this machine: 0.37 s of CPU a period for the analog channel with bench-driven chopper phases, and 1.8 s a period with the synthesised logic simulated as transistors (the modes bench, 720 periods in 1,276 s at tt). The logic's flops cost more than the whole analog channel, so only the channel, modes, power and startup benches run it (see `doc/notes/bench-logic-cost.md`).
+The benches are budgeted in chopper periods of 25 µs, at most 12,000 in a whole run, with tmax 0.25 µs and reltol 1e-3. A whole run holds 11,372 periods of chopped transient in the benches (CMRR 4,600, servo 3,144, channel 1,326, gain 1,092, modes 720, THD 366, power 124) and about 460 more in the planted faults' reruns. Measured on this machine: 0.37 s of CPU a period for the analog channel with bench-driven chopper phases, and 1.8 s a period with the synthesised logic simulated as transistors (the modes bench, 720 periods in 1,276 s at tt). The logic's flops cost more than the whole analog channel, so only the channel, modes, power and startup benches run it (see `doc/notes/bench-logic-cost.md`).
 
 A whole `signoff run` took 41 minutes of wall time and 201 CPU-minutes on 8 cores, the longest single run being the modes bench (about 21 minutes). On 2 cores we expect about 105 minutes from the CPU time; this was not run. `.ci/run` prints each configuration's wall time.
 
