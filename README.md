@@ -33,7 +33,7 @@ The closed-loop gain is Cin/Cfb, and the OTA's gm against Cout sets the bandwidt
 
 ## Results
 
-Every figure below is from the schematics (no block is extracted yet), simulated by `signoff run signoff/phachop.toml` on this machine; the function row at slow_cold comes from `signoff sim signoff/phachop.toml channel --corner slow_cold`, run after the channel benches were given a longer pseudo-transient for their operating point. Each row names its bench, which is a deck in `benches/`, and the corner of its worst value. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). The noise is the specification's estimate: a .noise run with the choppers held in phase 1, devices ahead of the demodulator taken at 40 kHz with the π²/8 fold-back and the rest integrated over the band, source resistors noiseless.
+Every figure below is from the schematics (no block is extracted yet), simulated by `signoff run signoff/phachop.toml` in a clean clone by `bash .ci/run` on this machine. Each row names its bench, which is a deck in `benches/`, and the corner of its worst value. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). The noise is the specification's estimate: a .noise run with the choppers held in phase 1, devices ahead of the demodulator taken at 40 kHz with the π²/8 fold-back and the rest integrated over the band, source resistors noiseless.
 
 | row | limit | worst figure | bench, corner | status |
 |---|---|---|---|---|
@@ -44,8 +44,8 @@ Every figure below is from the schematics (no block is extracted yet), simulated
 | noise_hg | ≤ 1.0 µVrms | 1.074 µVrms (0.881 at tt) | ac_hg, fast_hot | open: servo amplifier 0.82 µVrms |
 | noise_lg (stretch) | ≤ 5 µVrms | 4.21 µVrms | ac_lg, fast_hot | printed only |
 | thd_lg | ≤ −60 dB | −44.1 dB (−62.2 at tt) | thd_lg, slow_cold | open: servo common mode settles late |
-| cmrr_hg | ≥ 80 dB | 53.1 dB (8 of 10 samples ≥ 82 dB) | cmrr_hg, tt sample 5 | open |
-| servo_offset | ≤ 1 dB | 4.47 dB (0.10 to 0.40 at tt and fast_hot) | servo_hg, slow_cold vos −0.3 | open: servo range at 1.1 V |
+| cmrr_hg | ≥ 80 dB | 53.2 dB (8 of 10 samples ≥ 82 dB) | cmrr_hg, tt sample 5 | open |
+| servo_offset | ≤ 1 dB | no value at slow_cold vos −0.3 (0.11 to 0.40 dB at tt and fast_hot) | servo_hg, slow_cold | open: servo range at 1.1 V |
 | power | ≤ 20 µW | 17.8 µW | power, tt | met |
 | function | 39 to 41 dB | 39.39 dB | channel, slow_cold | met |
 | function_tt | ≤ 1 dB | 0.58 dB | modes, tt | met |
@@ -59,7 +59,7 @@ Every figure below is from the schematics (no block is extracted yet), simulated
 | ron_fb (design review) | ≤ 20 kΩ | 3.04 kΩ | chopper, slow_cold | met |
 | servo_leak (design review) | ≤ 100 fA | 48.2 fA | servo_leak, fast_hot | met |
 
-The servo bench also prints the virtual-ground step 1 µs after a chopper edge (4.1 to 4.5 mV at tt, 9.0 to 9.4 at fast_hot, 34 to 43 at slow_cold, against a 30 mV budget), and the THD bench the output common-mode error at the tone's peaks (2.6 mV at tt). Every open row stands in `signoff/pending` with its reason.
+The servo bench also prints the virtual-ground step 1 µs after a chopper edge (4.1 to 4.4 mV at tt, 9.0 to 9.4 at fast_hot, 35 to 42 at slow_cold, against a 30 mV budget), and the THD bench the output common-mode error at the tone's peaks (2.6 mV at tt). Every open row stands in `signoff/pending` with its reason.
 
 ## Sign-off
 
@@ -89,7 +89,7 @@ The tests, which build everything from source, run the scripts' tests and the wh
 
 The benches are budgeted in chopper periods of 25 µs, at most 12,000 in a whole run, with tmax 0.25 µs and reltol 1e-3. A whole run holds 11,372 periods of chopped transient in the benches (CMRR 4,600, servo 3,144, channel 1,326, gain 1,092, modes 720, THD 366, power 124) and about 460 more in the planted faults' reruns. Measured on this machine: 0.37 s of CPU a period for the analog channel with bench-driven chopper phases, and 1.8 s a period with the synthesised logic simulated as transistors (the modes bench, 720 periods in 1,276 s at tt). The logic's flops cost more than the whole analog channel, so only the channel, modes, power and startup benches run it (see `doc/notes/bench-logic-cost.md`).
 
-A whole `signoff run` took 41 minutes of wall time and 201 CPU-minutes on 8 cores, the longest single run being the modes bench (about 21 minutes). On 2 cores we expect about 105 minutes from the CPU time; this was not run. `.ci/run` prints each configuration's wall time.
+The whole CI run (`bash .ci/run` in a clean clone, empty HOME) took 2,308 s on 8 cores, of which the sign-off took 2,304 s and its longest single run, the modes bench, about 22 minutes. An earlier whole run used 201 CPU-minutes, so on 2 cores we expect about 100 minutes; that was not run. `.ci/run` prints each configuration's wall time.
 
 ## Area
 
