@@ -10,7 +10,7 @@
 + c1 c1_n c2 c2_n d1 d2 hg_q hg_qn rst
 
 * bias and references
-xbias vdd vss ib_ota ib_cmfb ib_servo vcm_in vcm_out bias
+xbias vdd vss ib_ota ib_cmfb ib_servo vcm_in vcm_out vmid bias
 
 * input chopper and capacitor array
 xchin vdd vss c1 c1_n c2 c2_n inp inn xp xn chopper
@@ -25,7 +25,7 @@ xcout vdd vss hg_q hg_qn vcm_out outp outn cap_out
 xchfb vdd vss c1 c1_n c2 c2_n fbsn fbsp fbp fbn chopper
 
 * DC servo and its chopper
-xservo vdd vss rst svp svn hpp hpn vcm_out ib_servo servo
+xservo vdd vss rst svp svn hpp hpn vcm_out vmid ib_servo servo
 xchhp vdd vss c1 c1_n c2 c2_n hpp hpn hpcp hpcn chopper
 .ends channel_core
 

@@ -11,6 +11,7 @@ C {iopin.sym} -400 120 0 0 {name=p4 lab=ib_cmfb}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=ib_servo}
 C {opin.sym} -400 200 0 0 {name=p6 lab=vcm_in}
 C {opin.sym} -400 240 0 0 {name=p7 lab=vcm_out}
+C {opin.sym} -400 280 0 0 {name=p8 lab=vmid}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=nb}
@@ -38,22 +39,6 @@ C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=RB w=0.5e-6 l=446e-6 model=rppd body=vss
 C {lab_pin.sym} 1440 -30 0 0 {name=l17 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1440 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {rppd 232 k, TC +170 ppm/K so gm tracks 1/R} 1480 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CSU model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 290 0 0 {name=l20 sig_type=std_logic lab=su}
-T {2 pF lifts su with the supply while the core is off} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=MSU l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 230 0 0 {name=l21 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 340 260 0 0 {name=l22 sig_type=std_logic lab=su}
-C {lab_pin.sym} 380 290 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 260 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {kick: pulls the PMOS gates down} 400 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MSD l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 230 0 0 {name=l25 sig_type=std_logic lab=su}
-C {lab_pin.sym} 700 260 0 0 {name=l26 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 740 290 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 260 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {clears su once the core runs, no static current} 760 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 260 0 0 {name=MOTA l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 230 0 0 {name=l29 sig_type=std_logic lab=ib_ota}
 C {lab_pin.sym} 1060 260 0 0 {name=l30 sig_type=std_logic lab=nb}
@@ -114,3 +99,43 @@ C {lab_pin.sym} 1060 780 0 0 {name=l66 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1100 810 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 780 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {25 nA sink, stiff against the 2 nA of the OTA's pseudo-resistor replica} 1120 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1040 0 0 {name=RMH w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=71 m=1}
+C {lab_pin.sym} 0 1010 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 1070 0 0 {name=l70 sig_type=std_logic lab=vmid}
+T {rhigh 21 M, 72 strips of 100 um: 30 nA at tt and at most 40 nA at fast_hot} 40 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 360 1040 0 0 {name=RML w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=71 m=1}
+C {lab_pin.sym} 360 1010 0 0 {name=l71 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 360 1070 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {same as RMH, so vmid = vdd/2 at every corner; 10.7 M source, 1 mV per 100 pA of gate current} 400 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 1040 0 0 {name=CMH model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 1010 0 0 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 1070 0 0 {name=l74 sig_type=std_logic lab=vmid}
+T {2 pF to each rail, so a supply step divides at once as the resistors do} 760 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 1040 0 0 {name=CML model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 1010 0 0 {name=l75 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1080 1070 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {2 pF, 43 us with the divider} 1120 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MSC l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 260 0 0 {name=l20 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 20 290 0 0 {name=l21 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 20 260 0 0 {name=l22 sig_type=std_logic lab=vdd}
+T {diode drop ahead of MSP: its idle current falls from 25 nA to 25 pA at fast_hot} 40 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 260 0 0 {name=MSP l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 230 0 0 {name=l23 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 340 260 0 0 {name=l24 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 380 290 0 0 {name=l25 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 380 260 0 0 {name=l26 sig_type=std_logic lab=vdd}
+T {sense: fully on only while nb sits at zero} 400 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 260 0 0 {name=MSN l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 230 0 0 {name=l27 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 700 260 0 0 {name=l28 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 740 290 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 260 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {Iref/10 sink, a thousand times MSP's current once the core runs} 760 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -260 0 0 {name=MSI l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -290 0 0 {name=l77 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1060 -260 0 0 {name=l78 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 1100 -230 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 -260 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {injector: low VT to start the core at slow_cold, long L to hold its leakage under 1 nA at fast_hot} 1120 -220 0 0 0.2 0.2 {}

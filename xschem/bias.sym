@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 150 100 150 {}
-L 4 -100 -10 -100 150 {}
-L 4 100 -10 100 150 {}
+L 4 -100 170 100 170 {}
+L 4 -100 -10 -100 170 {}
+L 4 100 -10 100 170 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=vdd dir=inout}
 L 7 -120 10 -100 10 {}
 T {vdd} -95 4 0 0 0.2 0.2 {}
@@ -32,5 +32,8 @@ T {vcm_in} -95 104 0 0 0.2 0.2 {}
 B 5 -122.5 127.5 -117.5 132.5 {name=vcm_out dir=out}
 L 7 -120 130 -100 130 {}
 T {vcm_out} -95 124 0 0 0.2 0.2 {}
-T {@symname} -40 155 0 0 0.25 0.25 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=vmid dir=out}
+L 7 -120 150 -100 150 {}
+T {vmid} -95 144 0 0 0.2 0.2 {}
+T {@symname} -40 175 0 0 0.25 0.25 {}
 T {@name} -40 -30 0 0 0.25 0.25 {}

@@ -65,7 +65,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 0 {name=l24 sig_type=std_logic lab=lgn}
 C {lab_pin.sym} 1100 -270 0 0 {name=l25 sig_type=std_logic lab=vin}
-C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=Chp_p[49:0]
+C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=Chp_p[39:0]
 model=cap_cmim
 w=8.11u
 l=8.11u
@@ -73,7 +73,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 0 {name=l26 sig_type=std_logic lab=hpp}
 C {lab_pin.sym} 1300 -270 0 0 {name=l27 sig_type=std_logic lab=vip}
-C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=Chp_n[49:0]
+C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=Chp_n[39:0]
 model=cap_cmim
 w=8.11u
 l=8.11u
@@ -81,7 +81,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 0 {name=l28 sig_type=std_logic lab=hpn}
 C {lab_pin.sym} 1500 -270 0 0 {name=l29 sig_type=std_logic lab=vin}
-C {sg13g2_pr/cap_cmim.sym} 1700 -300 0 0 {name=Cdum[89:0]
+C {sg13g2_pr/cap_cmim.sym} 1700 -300 0 0 {name=Cdum[109:0]
 model=cap_cmim
 w=8.11u
 l=8.11u
@@ -90,10 +90,10 @@ spiceprefix=X}
 C {lab_pin.sym} 1700 -330 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 -270 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {Cu = cap_cmim 8.11u x 8.11u: 99.96 fF at cap_typ (1.5 fF/um2 plus 40 aF/um of edge), 90.1 fF at cap_bcs, 109.8 fF at cap_wcs} 100 -420 0 0 0.25 0.25 {}
-T {Cin 100 Cu, Cfb 1 Cu, Cfb_lg 4 Cu, Chp 50 Cu a side: 40.0 dB = 100:1, 26.0 dB = 100:5, Chp/Cin = 0.5 for the servo's range} 100 -390 0 0 0.25 0.25 {}
+T {Cin 100 Cu, Cfb 1 Cu, Cfb_lg 4 Cu, Chp 40 Cu a side: 40.0 dB = 100:1, 26.0 dB = 100:5, Chp/Cin = 0.4, so 300 mV of offset needs 0.375 V a side from the servo} 100 -390 0 0 0.25 0.25 {}
 T {Top plate (c0) on the driven side, bottom plate on vip/vin. Every unit its own instance for its own mismatch draw} 100 -360 0 0 0.25 0.25 {}
 T {Dummy units: ring of 76 around an 18 x 18 core} 1700 -240 0 0 0.2 0.2 {}
-T {of 310 active units and 14 fill units} 1700 -220 0 0 0.2 0.2 {}
+T {of 290 active units and 34 fill units} 1700 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MNSp
 l=0.3u
 w=1u

@@ -12,7 +12,8 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=outn}
 C {opin.sym} -400 200 0 0 {name=p6 lab=hpp}
 C {opin.sym} -400 240 0 0 {name=p7 lab=hpn}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=vcm_out}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=ib}
+C {ipin.sym} -400 320 0 0 {name=p10 lab=vmid}
+C {iopin.sym} -400 360 0 0 {name=p9 lab=ib}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB l=10u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
@@ -37,24 +38,24 @@ C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {tail sink, 28 units, near 1.6 uA; the first-stage CM loop returns 0.05 to 0.1 uA of it} 1120 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MVD l=10u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MVD l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l17 sig_type=std_logic lab=vbl}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1460 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {load gate: 27 nA down against 6/5 of the xa/xb sense current, which centres the first-stage CM loop} 1480 40 0 0 0.2 0.2 {}
+T {load gate: 55 nA down against 6/5 of the xa/xb sense current, which centres the first-stage CM loop; 27 nA slewed the loads' 120 pF of gate in over 3 ms} 1480 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MCT l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l21 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {output CMFB tail 55 nA} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=MKT l=10u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=MKT l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 -30 0 0 {name=l25 sig_type=std_logic lab=kt}
 C {lab_pin.sym} 2140 0 0 0 {name=l26 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2180 30 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2180 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {first-stage CM sense tail 27 nA} 2200 40 0 0 0.2 0.2 {}
+T {first-stage CM sense tail 55 nA} 2200 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=MPSp l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 30 0 0 {name=l29 sig_type=std_logic lab=l1p}
 C {lab_pin.sym} 2500 0 0 0 {name=l30 sig_type=std_logic lab=ib}
@@ -67,12 +68,12 @@ C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 230 0 0 {name=l35 sig_type=std_logic lab=l1p}
 C {lab_pin.sym} 20 260 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {W/L 12 at 1 nA, lifts the integrating node about 0.2 V for the hv pair} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 260 0 0 {name=MDGp l=5u w=60u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 260 0 0 {name=MDGp l=5u w=96u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 290 0 0 {name=l37 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 340 260 0 0 {name=l38 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 380 230 0 0 {name=l39 sig_type=std_logic lab=l1p}
 C {lab_pin.sym} 380 260 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {hv replica diode at 1 nA, gate bias 3200:1 to the pseudo-resistor} 400 300 0 0 0.2 0.2 {}
+T {hv replica diode at 1 nA, W/L 19 against the chain's 6 x L 40 sets about 4 pS for f_HP 0.25 Hz} 400 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MNSp l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 230 0 0 {name=l41 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 700 260 0 0 {name=l42 sig_type=std_logic lab=rsd}
@@ -89,7 +90,7 @@ C {lab_pin.sym} 1460 290 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 260 0 0 {name=l50 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1460 230 0 0 {name=l51 sig_type=std_logic lab=l1n}
 C {lab_pin.sym} 1460 260 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 260 0 0 {name=MDGn l=5u w=60u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 260 0 0 {name=MDGn l=5u w=96u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 290 0 0 {name=l53 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1780 260 0 0 {name=l54 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1820 230 0 0 {name=l55 sig_type=std_logic lab=l1n}
@@ -109,7 +110,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 520 0 0 {name=l66 sig_type=std_logic lab=vcm_out}
 C {lab_pin.sym} 20 490 0 0 {name=l67 sig_type=std_logic lab=l1r}
 C {lab_pin.sym} 20 520 0 0 {name=l68 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 520 0 0 {name=MDGr l=5u w=60u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 520 0 0 {name=MDGr l=5u w=96u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 550 0 0 {name=l69 sig_type=std_logic lab=gr}
 C {lab_pin.sym} 340 520 0 0 {name=l70 sig_type=std_logic lab=gr}
 C {lab_pin.sym} 380 490 0 0 {name=l71 sig_type=std_logic lab=l1r}
@@ -436,10 +437,10 @@ C {lab_pin.sym} 20 2570 0 0 {name=l309 sig_type=std_logic lab=cd}
 C {lab_pin.sym} -20 2600 0 0 {name=l310 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 20 2630 0 0 {name=l311 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 20 2600 0 0 {name=l312 sig_type=std_logic lab=vss}
-T {output CM pair; a high CM raises both sink currents} 40 2640 0 0 0.2 0.2 {}
+T {output CM pair against vmid; a high CM raises both sink currents} 40 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 2600 0 0 {name=MC2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2570 0 0 {name=l313 sig_type=std_logic lab=ce}
-C {lab_pin.sym} 340 2600 0 0 {name=l314 sig_type=std_logic lab=vcm_out}
+C {lab_pin.sym} 340 2600 0 0 {name=l314 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 380 2630 0 0 {name=l315 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 380 2600 0 0 {name=l316 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 2600 0 0 {name=MCE l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -463,18 +464,18 @@ C {lab_pin.sym} 1780 2600 0 0 {name=l330 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 1820 2570 0 0 {name=l331 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 2600 0 0 {name=l332 sig_type=std_logic lab=vdd}
 T {1:1 mirrors, L 4} 1840 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2160 2600 0 0 {name=CIP[3:0] model=cap_cmim w=129e-6 l=129e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2160 2600 0 0 {name=CIP[11:0] model=cap_cmim w=74.5e-6 l=74.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2160 2570 0 0 {name=l333 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 2160 2630 0 0 {name=l334 sig_type=std_logic lab=hpp}
-T {C_int 4 x 25 pF, top plate on the integrating node} 2200 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2520 2600 0 0 {name=CIN[3:0] model=cap_cmim w=129e-6 l=129e-6 m=1 spiceprefix=X}
+T {C_int 12 x 8.3 pF = 100 pF, units under the 75 um MIM limit, top plate on the integrating node} 2200 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2520 2600 0 0 {name=CIN[11:0] model=cap_cmim w=74.5e-6 l=74.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 2570 0 0 {name=l335 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 2520 2630 0 0 {name=l336 sig_type=std_logic lab=hpn}
-C {sg13g2_pr/cap_cmim.sym} 0 2860 0 0 {name=CRP[1:0] model=cap_cmim w=115.5e-6 l=115.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2860 0 0 {name=CRP[10:0] model=cap_cmim w=74.5e-6 l=74.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2830 0 0 {name=l337 sig_type=std_logic lab=hpp}
 C {lab_pin.sym} 0 2890 0 0 {name=l338 sig_type=std_logic lab=vss}
-T {Cres 2 x 20 pF} 40 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 2860 0 0 {name=CRN[1:0] model=cap_cmim w=115.5e-6 l=115.5e-6 m=1 spiceprefix=X}
+T {Cres 11 x 8.3 pF = 92 pF, still 82 pF at cap_bcs; MIM keeps it flat over the swing and free of gate current} 40 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 2860 0 0 {name=CRN[10:0] model=cap_cmim w=74.5e-6 l=74.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 2830 0 0 {name=l339 sig_type=std_logic lab=hpn}
 C {lab_pin.sym} 360 2890 0 0 {name=l340 sig_type=std_logic lab=vss}
 C {capa.sym} 720 2860 0 0 {name=Cwire_sump value=20f m=1}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 190 100 190 {}
-L 4 -100 -10 -100 190 {}
-L 4 100 -10 100 190 {}
+L 4 -100 210 100 210 {}
+L 4 -100 -10 -100 210 {}
+L 4 100 -10 100 210 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=vdd dir=inout}
 L 7 -120 10 -100 10 {}
 T {vdd} -95 4 0 0 0.2 0.2 {}
@@ -35,8 +35,11 @@ T {hpn} -95 124 0 0 0.2 0.2 {}
 B 5 -122.5 147.5 -117.5 152.5 {name=vcm_out dir=in}
 L 7 -120 150 -100 150 {}
 T {vcm_out} -95 144 0 0 0.2 0.2 {}
-B 5 -122.5 167.5 -117.5 172.5 {name=ib dir=inout}
+B 5 -122.5 167.5 -117.5 172.5 {name=vmid dir=in}
 L 7 -120 170 -100 170 {}
-T {ib} -95 164 0 0 0.2 0.2 {}
-T {@symname} -40 195 0 0 0.25 0.25 {}
+T {vmid} -95 164 0 0 0.2 0.2 {}
+B 5 -122.5 187.5 -117.5 192.5 {name=ib dir=inout}
+L 7 -120 190 -100 190 {}
+T {ib} -95 184 0 0 0.2 0.2 {}
+T {@symname} -40 215 0 0 0.25 0.25 {}
 T {@name} -40 -30 0 0 0.25 0.25 {}
