@@ -3,18 +3,19 @@
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vcm vcm 0 {0.527*vdd}
+vmid vmid 0 {vdd/2}
 vrst rst 0 0
 iservo ib 0 0.1u
 
 * DEVICE
-xservo vdd 0 rst vcm vcm hpp hpn vcm ib servo
+xservo vdd 0 rst vcm vcm hpp hpn vcm vmid ib servo
 
 * INTEGRATOR STATE
-* The outputs sit 0.3 V above and below vcm_out, the full servo range, and each integrating node
+* The outputs sit 0.375 V above and below vmid, the full servo range, and each integrating node
 * is held at the reference follower's level through a 0 V source. The source current is the net
 * current of every device on that node, because C_int carries none at DC.
-vhp hpp 0 {0.527*vdd+0.3}
-vhn hpn 0 {0.527*vdd-0.3}
+vhp hpp 0 {vdd/2+0.375}
+vhn hpn 0 {vdd/2-0.375}
 vleakp xservo.sump xservo.l1r 0
 vleakn xservo.sumn xservo.l1r 0
 

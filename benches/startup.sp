@@ -25,7 +25,7 @@ xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
 * CORE CURRENT
 * The beta multiplier's current is that of its degenerated device.
 save @n.xdut.xcore.xbias.xmn2.nsg13_hv_nmos[ids]
-tran 0.1u $&tend 0 1u
+tran 1n $&tend 0 1u
 meas tran iref find @n.xdut.xcore.xbias.xmn2.nsg13_hv_nmos[ids] at=$&tend
 let iref_ua = 1e6*iref
 echo "iref_ua = $&iref_ua"

@@ -5,5 +5,6 @@ vph1 ph1 0 pulse({vdd} 0 12.445u 5n 5n 12.6u 25u)
 vph2 ph2 0 pulse(0 {vdd} 12.55u 5n 5n 12.39u 25u)
 
 * RESET
-* rst_n is released at 50 us; the logic lets it go on the next ph1 edge.
-vrst rst_n 0 pwl(0 0 50u 0 50.005u {vdd})
+* rst_n is released at 40 us, mid-phase, 10 us ahead of a ph1 rise; the
+* logic lets it go on ph1 edges (see doc/notes/reset-release-timestep.md).
+vrst rst_n 0 pwl(0 0 40u 0 40.005u {vdd})

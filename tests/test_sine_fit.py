@@ -1,0 +1,166 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import sine_fit  # noqa: E402
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "sine_fit.py"
+
+
+def uneven_time(stop, points=24000, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, points)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / steps.sum()
+
+
+def write_table(path, time, columns):
+    names = ["time"] + list(columns)
+    rows = [" ".join(names)]
+    for index, t in enumerate(time):
+        rows.append(" ".join([f"{t:.12e}"] + [f"{columns[name][index]:.12e}" for name in columns]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def channel_case(path, gain_first=100.0, gain_second=20.0, switch=3e-3, ripple=20e-3):
+    """A 200 Hz tone with offset, drift and 40 kHz ripple, whose gain steps at switch."""
+    time = uneven_time(6e-3)
+    vi = 0.5e-3 * np.sin(2 * math.pi * 200 * time)
+    gain = np.where(time < switch, gain_first, gain_second)
+    ripple_wave = ripple * np.sin(2 * math.pi * 40e3 * time) ** 3
+    vo = gain * 0.5e-3 * np.sin(2 * math.pi * 200 * time + 0.3) + 0.05 + 2.0 * time + ripple_wave
+    write_table(path, time, {"vo": vo, "vi": vi})
+
+
+def run(*args):
+    return subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True, text=True)
+
+
+def figures(stdout):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in stdout.splitlines() if " = " in line}
+
+
+def test_partial_window_known_gain(tmp_path):
+    data = tmp_path / "wave.txt"
+    channel_case(data)
+    result = run("--data", str(data), "--freq", "200",
+                 "--gain", "high:0.5e-3:2.5e-3:vo:vi:40", "--gain", "low:3.5e-3:5.5e-3:vo:vi:26")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["high"] == pytest.approx(40.0, abs=0.02)
+    assert values["low"] == pytest.approx(20 * math.log10(20), abs=0.02)
+
+
+def test_factor_of_two_and_swapped_columns(tmp_path):
+    data = tmp_path / "wave.txt"
+    channel_case(data, gain_first=200.0)
+    table = sine_fit.read_table(data)
+    assert sine_fit.gain_db([table], 200, 0.5e-3, 2.5e-3, "vo", "vi") == pytest.approx(46.02, abs=0.02)
+    assert sine_fit.gain_db([table], 200, 0.5e-3, 2.5e-3, "vi", "vo") == pytest.approx(-46.02, abs=0.02)
+
+
+def test_wrong_frequency_reads_low(tmp_path):
+    data = tmp_path / "wave.txt"
+    channel_case(data)
+    table = sine_fit.read_table(data)
+    wide = sine_fit.gain_db([table], 200, 0.0, 2.9e-3, "vo", "vi")
+    assert wide == pytest.approx(40.0, abs=0.02)
+    amplitude, _ = sine_fit.tone(table["time"], table["vi"], 1000, 0.0, 2.9e-3, 25e-6)
+    assert amplitude < 0.2e-3
+
+
+@pytest.mark.parametrize("first, second", [(100.0, 15.0), (15.0, 100.0)])
+def test_worst_error_either_order(tmp_path, first, second):
+    data = tmp_path / "wave.txt"
+    channel_case(data, gain_first=first, gain_second=second)
+    result = run("--data", str(data), "--freq", "200", "--worst", "worst_err_db",
+                 "--gain", "a:0.5e-3:2.5e-3:vo:vi:40", "--gain", "b:3.5e-3:5.5e-3:vo:vi:40")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    expected = abs(20 * math.log10(15.0) - 40)
+    assert values["worst_err_db"] == pytest.approx(expected, abs=0.03)
+
+
+def test_difference_sign(tmp_path):
+    data = tmp_path / "wave.txt"
+    channel_case(data, gain_first=100.0, gain_second=0.01, ripple=0.0)
+    result = run("--data", str(data), "--freq", "200", "--difference", "cmrr_db", "dm", "cm",
+                 "--gain", "dm:0.5e-3:2.5e-3:vo:vi", "--gain", "cm:3.5e-3:5.5e-3:vo:vi")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["cmrr_db"] == pytest.approx(80.0, abs=0.5)
+
+
+def test_missing_file_fails(tmp_path):
+    result = run("--data", str(tmp_path / "none.txt"), "--freq", "200", "--gain", "g:0:1e-3:vo:vi")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+def test_garbled_value_fails(tmp_path):
+    data = tmp_path / "wave.txt"
+    channel_case(data)
+    lines = data.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    data.write_text("\n".join(lines) + "\n")
+    result = run("--data", str(data), "--freq", "200", "--gain", "g:0.5e-3:2.5e-3:vo:vi")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_short_row_fails(tmp_path):
+    data = tmp_path / "wave.txt"
+    channel_case(data)
+    lines = data.read_text().splitlines()
+    lines[50] = " ".join(lines[50].split()[:2])
+    data.write_text("\n".join(lines) + "\n")
+    assert run("--data", str(data), "--freq", "200", "--gain", "g:0.5e-3:2.5e-3:vo:vi").returncode != 0
+
+
+def test_window_past_the_data_fails(tmp_path):
+    data = tmp_path / "wave.txt"
+    channel_case(data)
+    result = run("--data", str(data), "--freq", "200", "--gain", "g:5e-3:8e-3:vo:vi")
+    assert result.returncode != 0
+    assert "does not cover" in result.stderr
+
+
+def test_missing_column_fails(tmp_path):
+    data = tmp_path / "wave.txt"
+    channel_case(data)
+    result = run("--data", str(data), "--freq", "200", "--gain", "g:0.5e-3:2.5e-3:vout:vi")
+    assert result.returncode != 0
+    assert "no column vout" in result.stderr
+
+
+def test_bad_gain_argument_fails(tmp_path):
+    data = tmp_path / "wave.txt"
+    channel_case(data)
+    assert run("--data", str(data), "--freq", "200", "--gain", "g:2e-3:1e-3:vo:vi").returncode != 0
+    assert run("--data", str(data), "--freq", "200", "--gain", "g:1e-3:vo:vi").returncode != 0
+
+
+@pytest.mark.parametrize("first, second", [(100.0, 90.0), (90.0, 100.0)])
+def test_shift_between_two_files(tmp_path, first, second):
+    one = tmp_path / "wave.txt"
+    two = tmp_path / "wave0.txt"
+    channel_case(one, gain_first=first)
+    channel_case(two, gain_first=second)
+    two.write_text(two.read_text().replace("time vo vi", "time vo0 vi0", 1))
+    result = run("--data", str(one), "--data", str(two), "--freq", "200",
+                 "--shift", "gain_shift_db", "gain_db", "gain0_db",
+                 "--gain", "gain_db:0.5e-3:2.5e-3:vo:vi", "--gain", "gain0_db:0.5e-3:2.5e-3:vo0:vi0")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["gain_shift_db"] == pytest.approx(20 * math.log10(100 / 90), abs=0.01)
+
+
+def test_reference_from_another_file_fails(tmp_path):
+    one = tmp_path / "wave.txt"
+    two = tmp_path / "wave0.txt"
+    channel_case(one)
+    channel_case(two)
+    two.write_text(two.read_text().replace("time vo vi", "time vo0 vi0", 1))
+    result = run("--data", str(one), "--data", str(two), "--freq", "200", "--gain", "g:0.5e-3:2.5e-3:vo0:vi")
+    assert result.returncode != 0

@@ -1,0 +1,21 @@
+# Servo offset bench stops at vos = +300 mV
+
+## Failure
+servo_hg at tt with vos = +0.3 V stops with "timestep too small", always on a c2 rise (a multiple of 25 µs plus 12.55 µs, where d1 also falls), on node xota.pr_n1 (inside the OTA's input pseudo-resistor chain) or on the bench aid's node opp. vos = −0.3 V runs to the end at tt. Runs on the current servo (first-stage CM sink at 0.1 µA):
+
+| run (servo_hg, tt, vos = +0.3 V) | result | wall time |
+|---|---|---|
+| signoff sim, chgtol 1e-15 (the project's options) | stops at 2.888 ms of the offset run | |
+| chgtol 1e-16 | stops at 0.588 ms of the search | |
+| reltol 5e-4 | stops at 0.713 ms and 2.538 ms | |
+| tmax 0.1 µs | stops at 2.688 ms; vg_step 5.6 mV, margin 67 mV printed before it | 742 s |
+| method = trap | runs: vg_step 9.9 mV, margin 67.7 mV, gain shift 1.17 dB | 669 s |
+| tmax 1 µs in every run of the deck (signoff sim, build/tt10) | runs: vg_step 9.5 mV, margin 66.5 mV, gain shift 0.56 dB; vos = −0.3 V then stops at 2.013 ms | |
+
+With the earlier servo, whose first stage had not settled in the operating point (see servo-first-stage-cm-slew.md), the same deck ran at tt and printed a shift of 0.16 dB, a step of 8.8 mV and a margin of 71 mV.
+
+## What the run shows
+A copy that saves the input nodes up to the stop shows that every chopper edge drives the OTA's virtual ground far from its level for a few hundred nanoseconds: vip and vin reach −0.17 V and +0.63 V, the Cin plates 0.04 V and 1.09 V, and the electrode-side nodes inp and inn 0.07 V and 1.04 V. The servo's charge arrives through CH_hp from the 92 pF reservoir in a few nanoseconds, while the electrode charge comes through 10 kΩ and CH_in in about 100 ns, so the two cancel only after the input path settles. At −0.17 V the hv NMOS pseudo-resistors at vip and vin are driven hard on, and the stop is on a node inside that chain. One microsecond after the edge the step is back under 10 mV.
+
+## Status
+Not fixed. servo_offset, servo_vg_step and servo_margin have no value at vos = +0.3 V, and are listed in signoff/pending. The runs that finish are not used as figures: the shift at +0.3 V reads 0.56 dB with gear and tmax 1 µs and 1.17 dB with trap, against 0.17 dB at −0.3 V, so it has not been separated from the integration, and the trap run takes 11 minutes. With tmax 1 µs the modes bench also lost its operating point, so every bench keeps tmax 0.25 µs. A series resistance between Cres and CH_hp that matches the input path's time constant would shrink the spike, but 25 kΩ adds about 0.1 µVrms of white noise at the input, so it is not taken without the noise budget's room.
