@@ -12,7 +12,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists logic tt test signoff check area clean
 
-all: netlists logic
+all: netlists logic layout
+
+include layout/layout.mk
+include crossings/crossings.mk
+
+# the crossings run on the built netlists and layout
+crossings: all
 
 # SCHEMATICS
 netlists: $(NETLISTS)

@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part
 in it worked concrete cases through it by hand (headroom, range, stability and
 start-up at the worst corner, the logic's sequences, the CPU time of the
 longest run) and reported only faults they could show. A second reading of the
-plan added case C1. The table keeps each fault, its fix and the run of this
-repository that covers it. Benches are named as in ``signoff/phachop.toml``.
+plan added case C1, and a review of the first landed circuit added R9 to R18.
+The table keeps each fault, its fix and the run of this repository that
+covers it. Benches are named as in ``signoff/phachop.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +105,94 @@ repository that covers it. Benches are named as in ``signoff/phachop.toml``.
        servo's integrating nodes at their DC point through bench-only 1 PH
        inductors. The noise script fails when the servo's share is missing.
      - ``ac_hg``, ``ac_lg``, ``stability``; ``tests/test_noise_groups.py``
+   * - R9
+     - The servo gave 0.62 to 0.82 µVrms of the high-gain noise (1.07 µVrms in
+       all at fast_hot). A Miller integrator passes its amplifier's input noise
+       to its output at unity above f_HP, and CH_hp brings it to the input
+       times Chp/Cin, while the integrating pseudo-resistor adds a term in
+       f_HP·Chp/C_int.
+     - high
+     - Chp 40 Cu, f_HP near 0.25 Hz (wider replica diodes for the
+       pseudo-resistor gates), C_int 100 pF a side in MIM only. The servo's
+       share is the project's own row servo_noise, at most 0.45 µVrms at
+       every corner.
+     - ``ac_hg`` (noise_servo_uvrms) at every corner, row servo_noise;
+       ``model`` (not built yet)
+   * - R10
+     - At 1.1 V the servo outputs had to reach vcm_out ± 0.3 V, past the
+       class-AB stage's range, and the virtual-ground step 1 µs after an edge
+       was 35 to 42 mV against 30.
+     - high
+     - The servo's output common mode follows its own reference, vmid (vdd/2
+       from a high-resistance divider in the bias block). Cres is 92 pF of
+       MIM a side, flat over the swing.
+     - ``servo_hg`` at every corner and both signs of vos, with the rows
+       servo_vg_step (at most 30 mV) and servo_margin (at least 25 mV);
+       the crossings run (``make crossings``)
+   * - R11
+     - The held-chopper benches tied the servo outputs to the DUT's own
+       vcm_out through 1e18 H, so at slow_cold the class-AB stage's DC current
+       landed on a diode stack and no operating point was found.
+     - high
+     - Every bench aid reads its reference through a controlled source (an
+       unloaded copy) and never connects to the DUT's reference nodes.
+     - ``ac_hg``, ``ac_lg``, ``stability`` at slow_cold
+   * - R12
+     - thd_lg was −44 dB at slow_cold, because the servo's output common mode
+       settled late, inside the THD window, and coupled through Chp into the
+       OTA's input.
+     - high
+     - The servo's common-mode loop holds vmid, and the benches start the
+       servo outputs at vmid.
+     - ``thd_lg`` at every corner (cm_err_mv printed)
+   * - R13
+     - One CMRR sample read 53 dB because its output offset was never
+       cancelled within the run, and CH_in was about 40% wider than its Ron
+       limit needed, so it injected more charge than it had to.
+     - high
+     - Each sample finds its own servo start in two short seeded runs before
+       the measured one. CH_in is NMOS 3 µm and PMOS 6 µm at L 0.3 µm, sized
+       to its 5 kΩ limit at slow_cold.
+     - ``cmrr_hg``, 10 samples; ``chopper``; the offset origin in
+       doc/notes/cmrr-sample-offset.md
+   * - R14
+     - After reset with ±300 mV of offset the servo is slew-limited by its
+       transconductor's saturation current, so recovery takes minutes, not
+       the plan's 8 to 16 s.
+     - medium
+     - The datasheet reports the slew-limited recovery from the model.
+     - ``model`` and the datasheet (not built yet)
+   * - R15
+     - The OTA's input pair is sg13_hv_pmos where the specification names an
+       sg13_lv PMOS pair, and this was not written down.
+     - medium
+     - The departure is stated in the README and in this table, and stands
+       in signoff/pending with the two thin-oxide attempts (gate current of
+       17 to 108 pA, pseudo-resistors of 0.05 to 1.15 GΩ, an input corner of
+       14 to 200 Hz in the held estimate; see doc/notes/ota-gate-leakage.md).
+     - signoff/pending (ota_input_pair)
+   * - R16
+     - The bias start-up was a capacitive kick on the supply ramp with no DC
+       path, so a slow ramp or a brown-out could leave the core off.
+     - medium
+     - A start-up device senses the zero-current state and injects into the
+       core until it runs, then draws nothing (doc/notes/bias-start-up-dc-path.md).
+     - ``startup`` (1 µs and 1 ms ramps) and ``startup_held`` (brown-out to
+       0.2 V, supply back up) at every corner
+   * - R17
+     - CI ran past 30 minutes on 8 cores, and on a machine twice as slow the
+       longest runs passed signoff's 30-minute time-out.
+     - high
+     - Shorter windows (a least-squares tone fit that also takes out the
+       output's offset and drift, ``scripts/sine_fit.py``), one-pass servo
+       searches, the logic's transistors only in the channel, modes, power
+       and start-up benches, and the longest benches first in the
+       configuration.
+     - ``.ci/run``'s printed wall times; the README's simulation time
+   * - R18
+     - The servo's MIM units were 129 and 115.5 µm square, over the kit's
+       75 µm limit for one MIM device.
+     - medium
+     - Every MIM capacitor is made of units of at most 74.5 µm square, each
+       its own instance.
+     - the schematics (largest unit 74.5 µm); DRC once the servo is drawn

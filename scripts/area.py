@@ -8,7 +8,7 @@ import sys
 MIM_MARGIN = 0.6
 MOS_MARGIN = 0.5
 
-KINDS = {"sg13_": "mos", "cap_cmim": "mim", "rppd": "res"}
+KINDS = {"sg13_": "mos", "cap_cmim": "mim", "rppd": "res", "rhigh": "res"}
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -56,6 +56,8 @@ def device_area(words):
     except KeyError:
         raise AreaError(f"{words[0]}: no w or l")
     count = value(params.get("m", "1"))
+    # a resistor with b bends is b + 1 strips of length l
+    count *= value(params.get("b", "0")) + 1
     kind = next(kind for prefix, kind in KINDS.items() if model.startswith(prefix))
     margin = MIM_MARGIN if kind == "mim" else MOS_MARGIN
     return kind, count * (width + 2 * margin) * (length + 2 * margin)

@@ -22,7 +22,8 @@ def test_known_answer():
     assert figures["mim_um2"] == pytest.approx(2 * 11.2 * 11.2, abs=1)
     # two 2 x 1 um transistors with 0.5 um margins, and the logic given by area
     assert figures["mos_um2"] == pytest.approx(2 * 3 * 2 + 100, abs=1)
-    assert figures["res_um2"] == pytest.approx(2 * 1.5 * 10, abs=1)
+    # a straight rppd and a three-strip rhigh (b = 2) in each unit
+    assert figures["res_um2"] == pytest.approx(2 * (1 + 3) * 1.5 * 10, abs=1)
 
 
 def test_missing_cell_fails():
