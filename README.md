@@ -104,7 +104,7 @@ The tests, which build everything from source, run the scripts' tests and the wh
 
 ## Simulation time
 
-The transient benches run with tmax 0.25 µs and reltol 1e-3, over the shortest windows that a tone fit with offset and drift terms allows, and signoff starts them longest first (modes, channel, servo_hg, cmrr_hg, power, then the short ones). In the sign-off run above the 64 runs of the benches and of the planted faults took 130 CPU-minutes in all, measured from each run's deck to its log. The longest single runs were modes (627 s), servo_hg at tt (470 and 441 s) and channel at tt (429 s), while two other simulations shared the machine; modes is just over the 10 minutes that a run may take here. The logic's transistors are simulated only in the channel, modes, power and start-up benches (see `doc/notes/bench-logic-cost.md`). On a machine with 2 cores the sign-off would take about 65 minutes, and on one twice as slow about 130, which is over CI's 120 minutes; that budget is not met yet and stands in `signoff/pending`.
+The transient benches run with tmax 0.25 µs and reltol 1e-3, over the shortest windows that a tone fit with offset and drift terms allows, and signoff starts them longest first (modes, channel, servo_hg, cmrr_hg, power, then the short ones). In the sign-off run above the 64 runs of the benches and of the planted faults took 130 CPU-minutes in all, measured from each run's deck to its log. The longest single runs were modes (627 s), servo_hg at tt (470 and 441 s) and channel at tt (429 s), while two other simulations shared the machine; modes is just over the 10 minutes that a run may take here. The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 1,613 s on 8 cores, of which the phachop sign-off took 1,597 s and the chopper's 7 s, and it printed the same figures. The logic's transistors are simulated only in the channel, modes, power and start-up benches (see `doc/notes/bench-logic-cost.md`). On a machine with 2 cores the sign-off would take about 65 minutes, and on one twice as slow about 130, which is over CI's 120 minutes; that budget is not met yet and stands in `signoff/pending`.
 
 ## Area
 
