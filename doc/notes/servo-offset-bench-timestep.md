@@ -10,6 +10,7 @@ servo_hg at tt with vos = +0.3 V stops with "timestep too small", always on a c2
 | reltol 5e-4 | stops at 0.713 ms and 2.538 ms | |
 | tmax 0.1 µs | stops at 2.688 ms; vg_step 5.6 mV, margin 67 mV printed before it | 742 s |
 | method = trap | runs: vg_step 9.9 mV, margin 67.7 mV, gain shift 1.17 dB | 669 s |
+| the sign-off run, project options (build/signoff/phachop) | vos = +0.3 V runs (shift 0.006 dB, step 8.5 mV, margin 70.8 mV); vos = −0.3 V stops at 0.788 ms of the last run, the reference at vos = 0, after its offset run printed 8.6 mV and 70.8 mV | |
 | tmax 1 µs in every run of the deck (signoff sim, build/tt10) | runs: vg_step 9.5 mV, margin 66.5 mV, gain shift 0.56 dB; vos = −0.3 V then stops at 2.013 ms | |
 
 With the earlier servo, whose first stage had not settled in the operating point (see servo-first-stage-cm-slew.md), the same deck ran at tt and printed a shift of 0.16 dB, a step of 8.8 mV and a margin of 71 mV.
