@@ -65,23 +65,22 @@ def test_missing_value_gives_first_error():
     assert "see build" not in rows["startup (stretch)"][3]
 
 
-def test_garbled_values_fail(tmp_path):
-    runs = copy_runs(tmp_path)
+def garble(runs):
     shutil.copy(CASE / "garbled.csv", runs / "fast" / "spec" / "values.csv")
-    out = tmp_path / "crossings.md"
-    result = run(runs, out)
-    assert result.returncode != 0
-    assert "values.csv" in result.stderr
-    assert not out.exists()
 
 
-def test_missing_values_fail(tmp_path):
-    runs = copy_runs(tmp_path)
+def remove(runs):
     (runs / "slow" / "spec" / "values.csv").unlink()
+
+
+@pytest.mark.parametrize("spoil, message", [(garble, "values.csv"), (remove, "missing")])
+def test_bad_values_file_fails(tmp_path, spoil, message):
+    runs = copy_runs(tmp_path)
+    spoil(runs)
     out = tmp_path / "crossings.md"
     result = run(runs, out)
     assert result.returncode != 0
-    assert "missing" in result.stderr
+    assert message in result.stderr
     assert not out.exists()
 
 

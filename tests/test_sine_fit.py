@@ -99,56 +99,48 @@ def test_missing_file_fails(tmp_path):
     assert "cannot read" in result.stderr
 
 
-def test_garbled_value_fails(tmp_path):
+@pytest.mark.parametrize("line, spoil, message", [
+    (100, lambda text: text.replace("e", "x", 1), "not a number"),
+    (50, lambda text: " ".join(text.split()[:2]), ""),
+])
+def test_garbled_or_short_row_fails(tmp_path, line, spoil, message):
     data = tmp_path / "wave.txt"
     channel_case(data)
     lines = data.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
+    lines[line] = spoil(lines[line])
     data.write_text("\n".join(lines) + "\n")
     result = run("--data", str(data), "--freq", "200", "--gain", "g:0.5e-3:2.5e-3:vo:vi")
     assert result.returncode != 0
-    assert "not a number" in result.stderr
+    assert message in result.stderr
 
 
-def test_short_row_fails(tmp_path):
+@pytest.mark.parametrize("gain, message", [
+    ("g:5e-3:8e-3:vo:vi", "does not cover"),
+    ("g:0.5e-3:2.5e-3:vout:vi", "no column vout"),
+    ("g:2e-3:1e-3:vo:vi", ""),
+    ("g:1e-3:vo:vi", ""),
+])
+def test_bad_window_or_column_fails(tmp_path, gain, message):
     data = tmp_path / "wave.txt"
     channel_case(data)
-    lines = data.read_text().splitlines()
-    lines[50] = " ".join(lines[50].split()[:2])
-    data.write_text("\n".join(lines) + "\n")
-    assert run("--data", str(data), "--freq", "200", "--gain", "g:0.5e-3:2.5e-3:vo:vi").returncode != 0
-
-
-def test_window_past_the_data_fails(tmp_path):
-    data = tmp_path / "wave.txt"
-    channel_case(data)
-    result = run("--data", str(data), "--freq", "200", "--gain", "g:5e-3:8e-3:vo:vi")
+    result = run("--data", str(data), "--freq", "200", "--gain", gain)
     assert result.returncode != 0
-    assert "does not cover" in result.stderr
+    assert message in result.stderr
 
 
-def test_missing_column_fails(tmp_path):
-    data = tmp_path / "wave.txt"
-    channel_case(data)
-    result = run("--data", str(data), "--freq", "200", "--gain", "g:0.5e-3:2.5e-3:vout:vi")
-    assert result.returncode != 0
-    assert "no column vout" in result.stderr
-
-
-def test_bad_gain_argument_fails(tmp_path):
-    data = tmp_path / "wave.txt"
-    channel_case(data)
-    assert run("--data", str(data), "--freq", "200", "--gain", "g:2e-3:1e-3:vo:vi").returncode != 0
-    assert run("--data", str(data), "--freq", "200", "--gain", "g:1e-3:vo:vi").returncode != 0
-
-
-@pytest.mark.parametrize("first, second", [(100.0, 90.0), (90.0, 100.0)])
-def test_shift_between_two_files(tmp_path, first, second):
+def two_files(tmp_path, first=100.0, second=100.0):
+    """wave.txt with vo, vi and wave0.txt with vo0, vi0."""
     one = tmp_path / "wave.txt"
     two = tmp_path / "wave0.txt"
     channel_case(one, gain_first=first)
     channel_case(two, gain_first=second)
     two.write_text(two.read_text().replace("time vo vi", "time vo0 vi0", 1))
+    return one, two
+
+
+@pytest.mark.parametrize("first, second", [(100.0, 90.0), (90.0, 100.0)])
+def test_shift_between_two_files(tmp_path, first, second):
+    one, two = two_files(tmp_path, first, second)
     result = run("--data", str(one), "--data", str(two), "--freq", "200",
                  "--shift", "gain_shift_db", "gain_db", "gain0_db",
                  "--gain", "gain_db:0.5e-3:2.5e-3:vo:vi", "--gain", "gain0_db:0.5e-3:2.5e-3:vo0:vi0")
@@ -157,10 +149,6 @@ def test_shift_between_two_files(tmp_path, first, second):
 
 
 def test_reference_from_another_file_fails(tmp_path):
-    one = tmp_path / "wave.txt"
-    two = tmp_path / "wave0.txt"
-    channel_case(one)
-    channel_case(two)
-    two.write_text(two.read_text().replace("time vo vi", "time vo0 vi0", 1))
+    one, two = two_files(tmp_path)
     result = run("--data", str(one), "--data", str(two), "--freq", "200", "--gain", "g:0.5e-3:2.5e-3:vo0:vi")
     assert result.returncode != 0
