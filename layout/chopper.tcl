@@ -155,4 +155,9 @@ foreach net {vdd vss c1 c1_n c2 c2_n ap an bp bn} {
 # OUTPUT
 select top cell
 gds write chopper.gds
+
+# SIZE, width and height in um for the area estimate (make area)
+set size [open chopper.size w]
+puts $size [box size]
+close $size
 quit -noprompt

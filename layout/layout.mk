@@ -1,18 +1,26 @@
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# one Magic Tcl script a drawn block
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
 .PHONY: layout layout-png
 
-layout: build/layout/chopper.gds
+layout: $(LAYOUTS)
 
-# Magic runs inside build/layout, so its scratch files stay there.
-build/layout/chopper.gds: layout/chopper.tcl
+# Magic runs inside build/layout, so its scratch files stay there. It exits
+# 0 after a script error, so the old GDS goes first and an empty result fails.
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/chopper.tcl > chopper.log 2>&1 || { tail -20 chopper.log; exit 1; }
+	@rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "no $@"; exit 1; }
 
 # The README's picture of each drawn block, committed; run by hand after a
 # layout change. Needs the klayout Python module ($PYTHON_EXE here).
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-layout-png: build/layout/chopper.gds
-	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/chopper.gds doc/img/chopper_layout.png
+layout-png: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/$$cell.gds doc/img/$${cell}_layout.png || exit 1; \
+	done

@@ -81,7 +81,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 0 {name=l28 sig_type=std_logic lab=hpn}
 C {lab_pin.sym} 1500 -270 0 0 {name=l29 sig_type=std_logic lab=vin}
-C {sg13g2_pr/cap_cmim.sym} 1700 -300 0 0 {name=Cdum[109:0]
+C {sg13g2_pr/cap_cmim.sym} 1700 -300 0 0 {name=Cdum[105:0]
 model=cap_cmim
 w=8.11u
 l=8.11u
@@ -92,8 +92,8 @@ C {lab_pin.sym} 1700 -270 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {Cu = cap_cmim 8.11u x 8.11u: 99.96 fF at cap_typ (1.5 fF/um2 plus 40 aF/um of edge), 90.1 fF at cap_bcs, 109.8 fF at cap_wcs} 100 -420 0 0 0.25 0.25 {}
 T {Cin 100 Cu, Cfb 1 Cu, Cfb_lg 4 Cu, Chp 40 Cu a side: 40.0 dB = 100:1, 26.0 dB = 100:5, Chp/Cin = 0.4, so 300 mV of offset needs 0.375 V a side from the servo} 100 -390 0 0 0.25 0.25 {}
 T {Top plate (c0) on the driven side, bottom plate on vip/vin. Every unit its own instance for its own mismatch draw} 100 -360 0 0 0.25 0.25 {}
-T {Dummy units: ring of 76 around an 18 x 18 core} 1700 -240 0 0 0.2 0.2 {}
-T {of 290 active units and 34 fill units} 1700 -220 0 0 0.2 0.2 {}
+T {Dummy units: ring of 76 around a 16 x 20 core} 1700 -240 0 0 0.2 0.2 {}
+T {of 290 active units and 30 fill units} 1700 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MNSp
 l=0.3u
 w=1u
@@ -184,19 +184,3 @@ C {lab_pin.sym} 820 120 2 0 {name=l62 sig_type=std_logic lab=lgn}
 C {lab_pin.sym} 820 150 2 0 {name=l63 sig_type=std_logic lab=vdd}
 T {Series gate joins Cfb_lg to fb when hg = 0, shunt gate ties it to vcm_out when hg = 1} 100 -100 0 0 0.25 0.25 {}
 T {L 0.3u, PMOS 2x NMOS: Ron about 13k worst at slow_cold over 0.25 to 0.85 V against 20k} 100 -70 0 0 0.25 0.25 {}
-C {capa.sym} 1200 50 0 0 {name=Cwire_vip
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1200 20 0 0 {name=l64 sig_type=std_logic lab=vip}
-C {lab_pin.sym} 1200 80 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {capa.sym} 1400 50 0 0 {name=Cwire_vin
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1400 20 0 0 {name=l66 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1400 80 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {Estimated wire loads on vip and vin,} 1150 120 0 0 0.2 0.2 {}
-T {dropped when the array is drawn and extracted} 1150 140 0 0 0.2 0.2 {}

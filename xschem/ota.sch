@@ -302,29 +302,3 @@ C {lab_pin.sym} 2420 630 0 1 {name=l208 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2380 600 0 0 {name=l209 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2420 570 0 1 {name=l210 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 2420 600 0 1 {name=l211 sig_type=std_logic lab=vdd}
-T {WIRE LOAD ESTIMATES} 2800 -120 0 0 0.4 0.4 {}
-T {Estimated wire loads, dropped once the block is drawn} 2800 -90 0 0 0.2 0.2 {}
-C {capa.sym} 2800 100 0 0 {name=Cwire_vip m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 70 0 1 {name=l212 sig_type=std_logic lab=vip}
-C {lab_pin.sym} 2800 130 0 1 {name=l213 sig_type=std_logic lab=vss}
-C {capa.sym} 2950 100 0 0 {name=Cwire_vin m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2950 70 0 1 {name=l214 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2950 130 0 1 {name=l215 sig_type=std_logic lab=vss}
-C {capa.sym} 2800 250 0 0 {name=Cwire_fold_a m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 220 0 1 {name=l216 sig_type=std_logic lab=fold_a}
-C {lab_pin.sym} 2800 280 0 1 {name=l217 sig_type=std_logic lab=vss}
-C {capa.sym} 2950 250 0 0 {name=Cwire_fold_b m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2950 220 0 1 {name=l218 sig_type=std_logic lab=fold_b}
-C {lab_pin.sym} 2950 280 0 1 {name=l219 sig_type=std_logic lab=vss}
-C {capa.sym} 2800 400 0 0 {name=Cwire_src_p m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 370 0 1 {name=l220 sig_type=std_logic lab=src_p}
-C {lab_pin.sym} 2800 430 0 1 {name=l221 sig_type=std_logic lab=vss}
-C {capa.sym} 2950 400 0 0 {name=Cwire_src_n m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2950 370 0 1 {name=l222 sig_type=std_logic lab=src_n}
-C {lab_pin.sym} 2950 430 0 1 {name=l223 sig_type=std_logic lab=vss}
-C {capa.sym} 2800 550 0 0 {name=Cwire_outp m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 520 0 1 {name=l224 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2800 580 0 1 {name=l225 sig_type=std_logic lab=vss}
-C {capa.sym} 2950 550 0 0 {name=Cwire_outn m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2950 520 0 1 {name=l226 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2950 580 0 1 {name=l227 sig_type=std_logic lab=vss}
