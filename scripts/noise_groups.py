@@ -34,6 +34,31 @@ GROUPS = [
 ]
 
 
+# OTA DEVICES BY THEIR NETS
+# An extracted OTA numbers its devices, so they are grouped by the nets of
+# their terminals as the schematic names them. The first rule that matches wins.
+BOOSTER_NETS = {"bt_p", "bt_n", "bm_p", "bm_n", "vref", "vra"}
+
+
+def ota_group(drain, gate, source, bulk):
+    channel = {drain, source}
+    if gate in ("vip", "vin"):
+        return "pair", "front"
+    if gate in ("d1", "d2"):
+        return "demod", "front"
+    if gate == "vgpr" or "vgpr" in channel:
+        return "pseudo", "front"
+    if gate == "vcmfb" or (gate == "vbn" and channel & {"fold_a", "fold_b"}):
+        return "sinks", "front"
+    if gate == "ib" and "tail" in channel:
+        return "tail", "front"
+    if gate == "ib" and channel & {"top_p", "top_n"}:
+        return "tops", "back"
+    if gate in ("ncg_p", "ncg_n", "vbpc") or {drain, gate, source} & BOOSTER_NETS:
+        return "cascodes", "back"
+    return "ota_bias", "back"
+
+
 class NoiseError(Exception):
     pass
 
@@ -98,13 +123,43 @@ def device_totals(names):
     return totals
 
 
-def classify(name):
+def read_ota(path):
+    """Terminal nets (drain, gate, source, bulk) of each MOS in the netlist's ota subcircuit."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error}")
+    devices = {}
+    inside = False
+    for line in lines:
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == "ota":
+            inside = True
+        elif inside and fields[0] == ".ends":
+            break
+        elif inside and fields[0].startswith("x") and any(f.startswith("sg13_") for f in fields):
+            if len(fields) < 6:
+                raise NoiseError(f"{path}: short device line {line!r}")
+            devices[fields[0]] = tuple(fields[1:5])
+    if not devices:
+        raise NoiseError(f"{path}: no MOS in a subcircuit ota")
+    return devices
+
+
+def classify(name, ota=None):
     """Group and domain of a device vector such as onoise_n.xdut.xota.xm1.nsg13_lv_pmos."""
     tokens = name[len("onoise_"):].split(".")
     inner = [t for t in tokens[1:] if t.startswith("x")]
     if len(inner) < 3:
         raise NoiseError(f"{name}: no block and device below the DUT")
     key = f"{inner[1]}/{inner[2]}"
+    if ota is not None and inner[1] == "xota":
+        if inner[2] not in ota:
+            raise NoiseError(f"{name}: device {inner[2]} is not in the ota netlist")
+        return ota_group(*ota[inner[2]])
     for pattern, group, domain in GROUPS:
         if fnmatch.fnmatch(key, pattern):
             return group, domain
@@ -126,7 +181,7 @@ def at_frequency(freq, density, target):
     return float(np.exp(np.interp(np.log(target), np.log(freq), np.log(density))))
 
 
-def estimate(vectors, low, high, chop, required=()):
+def estimate(vectors, low, high, chop, required=(), ota=None):
     """Input-referred noise power of each group over the band, in V^2."""
     for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if name not in vectors:
@@ -138,7 +193,7 @@ def estimate(vectors, low, high, chop, required=()):
 
     groups = {}
     for name in device_totals(vectors):
-        group, domain = classify(name)
+        group, domain = classify(name, ota)
         density = (vectors[name] / gain) ** 2
         if domain == "front":
             power = at_frequency(freq, density, chop) * FOLD_BACK * (high - low)
@@ -157,11 +212,14 @@ def main(argv=None):
     parser.add_argument("--raw", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise.raw"))
     parser.add_argument("--band", nargs=2, type=float, default=[1.0, 200.0], metavar=("LOW", "HIGH"))
     parser.add_argument("--chop", type=float, default=40e3)
+    parser.add_argument("--cells", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cells.spice"),
+                        help="netlist holding the ota subcircuit, drawn or schematic")
     parser.add_argument("--require", nargs="*", default=["pair", "servo"])
     args = parser.parse_args(argv)
 
     try:
-        groups = estimate(read_raw(args.raw), args.band[0], args.band[1], args.chop, args.require)
+        ota = read_ota(args.cells)
+        groups = estimate(read_raw(args.raw), args.band[0], args.band[1], args.chop, args.require, ota)
     except NoiseError as error:
         print(f"noise_groups: {error}", file=sys.stderr)
         return 1

@@ -30,6 +30,52 @@ def write_raw(path, freq, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
+OTA_CELLS = """* drawn OTA, devices numbered as an extraction leaves them
+.subckt ota vdd vss vip vin outp outn vcmfb d1 d2 ib vcm_in
+X0 tail vip fold_a tail sg13_hv_pmos w=20u l=1u
+X1 vdd ib top_p vdd sg13_lv_pmos w=27u l=60u
+X2 fold_b vbn vss vss sg13_lv_nmos w=5.38u l=20u
+X3 bt_p src_p ncg_p bt_p sg13_lv_pmos w=40u l=10u
+X4 vdd vdd vdd vdd sg13_lv_pmos w=27u l=60u
+C0 vip vss 1f
+.ends
+.subckt servo vdd vss
+X0 a vip b vss sg13_lv_nmos w=1u l=1u
+.ends
+"""
+
+
+def write_cells(path, text=OTA_CELLS):
+    path.write_text(text)
+    return path
+
+
+def test_ota_devices_grouped_by_nets(tmp_path):
+    ota = noise_groups.read_ota(write_cells(tmp_path / "cells.spice"))
+    assert set(ota) == {"x0", "x1", "x2", "x3", "x4"}
+    groups = {name: noise_groups.ota_group(*nets) for name, nets in ota.items()}
+    assert groups == {
+        "x0": ("pair", "front"),
+        "x1": ("tops", "back"),
+        "x2": ("sinks", "front"),
+        "x3": ("cascodes", "back"),
+        "x4": ("ota_bias", "back"),
+    }
+
+
+def test_extracted_device_takes_its_netlist_group(tmp_path):
+    ota = noise_groups.read_ota(write_cells(tmp_path / "cells.spice"))
+    assert noise_groups.classify("onoise_n.xdut.xota.x1.nsg13_lv_pmos", ota) == ("tops", "back")
+    with pytest.raises(noise_groups.NoiseError, match="not in the ota netlist"):
+        noise_groups.classify("onoise_n.xdut.xota.x9.nsg13_lv_pmos", ota)
+
+
+def test_netlist_without_ota_fails(tmp_path):
+    cells = write_cells(tmp_path / "cells.spice", OTA_CELLS.split(".subckt servo")[0].replace("ota", "amp"))
+    with pytest.raises(noise_groups.NoiseError, match="no MOS"):
+        noise_groups.read_ota(cells)
+
+
 def channel_case(front=1e-6, back=1e-6, gain=100.0):
     """A pair device with flat noise and a servo device with 1/f noise, both at the output."""
     freq = np.logspace(0, math.log10(40e3), 401)
@@ -80,7 +126,9 @@ def test_command_prints_total(tmp_path):
     freq, vectors = channel_case()
     raw = tmp_path / "noise.raw"
     write_raw(raw, freq, vectors)
-    run = subprocess.run([sys.executable, str(SCRIPT), "--raw", str(raw)], capture_output=True, text=True)
+    cells = write_cells(tmp_path / "cells.spice", OTA_CELLS.replace("X0 tail vip", "XMpair1 tail vip"))
+    run = subprocess.run([sys.executable, str(SCRIPT), "--raw", str(raw), "--cells", str(cells)],
+                         capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
     expected = 10e-3 * math.sqrt(math.pi ** 2 / 8 * 199 + math.log(200))
