@@ -4,6 +4,7 @@
 .include benches/lib/dcloop_core.inc
 .include benches/lib/servo_dc.inc
 .include benches/lib/held.inc
+.include benches/lib/held_start.inc
 
 * STIMULUS
 vsig vsig 0 dc 0 ac 1

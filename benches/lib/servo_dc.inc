@@ -1,10 +1,9 @@
 * SERVO DC POINT
-* With the choppers held the servo integrator has no DC loop. Bench-only
-* 1 EH inductors hold its outputs at vmid and its integrating nodes at the
-* reference follower's level, each read through an unloaded copy.
-bsvmid svmid 0 v = v(xdut.vmid)
+* With the choppers held the servo integrator has no DC loop. A bench-only
+* 1 EH inductor ties its two outputs at DC, so its own common-mode loop sets
+* their level, and two more hold its integrating nodes at the reference
+* follower's level, read through an unloaded copy.
 bsvref svref 0 v = v(xdut.xservo.l1r)
-lservop xdut.hpp svmid 1e18
-lservon xdut.hpn svmid 1e18
+lservo xdut.hpp xdut.hpn 1e18
 lsump xdut.xservo.sump svref 1e18
 lsumn xdut.xservo.sumn svref 1e18

@@ -34,7 +34,33 @@ At the true slow_cold point the OTA's output branch carries 0.385 uA against 3.7
 An op after a DC sweep starts again from scratch in ngspice, and so does the op inside each .ac and .noise, so a temperature sweep cannot serve as the first pass of a two-pass start.
 
 ## Fix
-Still open. No bench file was changed. The slow_cold rows of ac_hg, ac_lg and stability still measure nothing.
+The held benches (ac_hg, ac_lg, stability) now find their operating point in two passes (`benches/lib/held_start.inc`).
 
-- A single 1e18 H inductor between hpp and hpn, in place of the two holds to vmid, lets the servo's own common-mode loop set the output level. It solves the servo part but not the whole deck, and it has not been run through the benches at tt or fast_hot.
-- A .nodeset on the OTA's booster, cascode and top nodes, taken from the temperature sweep, solves the channel without the servo. Whether a corner-independent set of start values does the same for the whole deck has not been tried.
+- The servo outputs are tied to each other by one 1e18 H inductor in place of the two holds to vmid (`benches/lib/servo_dc.inc`), so the servo's own common-mode loop sets their level.
+- The first pass adds 1 kΩ resistors beside the DC-loop inductors. Through 1 kΩ it also holds the nodes that a 2 ms pseudo-transient leaves moving: the servo outputs and the common-mode sense node cms at a copy of vmid, and the ten nodes of the OTA's pseudo-resistor chains at a copy of vcm_in. A pseudo-transient from zero (`optran 0 0 0 1u 2m 0`) then settles in 10 to 20 s, because the resistors close the loops that the inductors leave open during it.
+- The second pass sets those resistors to 1e30 Ω and seeds Newton with .nodeset on 86 OTA and servo nodes at the first pass's values. The pseudo-transient is switched off for it, so a second pass that fails stops the run instead of landing on a false point.
+
+We got there in four attempts, each run on the slow_cold ac_hg deck:
+
+| first pass holds | seeded nodes | result |
+|---|---|---|
+| DC loops only, Newton and stepping before the pseudo-transient | all 86 | the first pass failed: the .nodeset defaults left it at nan before the pseudo-transient |
+| DC loops and servo outputs, pseudo-transient only | 67 (no pseudo-resistor chains, no servo common-mode nodes) | second pass failed; cms had settled at 1.08 V against 0.545 V |
+| as above, and cms | 76 | converged by true gmin stepping with the schematic OTA and array (build/held5_slow_cold); failed with the drawn OTA and array; cxp and cxn held as well broke the first pass at tt |
+| as above, and the OTA's pseudo-resistor chains | 86 | converged by true gmin stepping with the drawn OTA and array (build/homo2) |
+
+The start is still not robust. Seeds that differed by 0.3 mV on the servo outputs decided between convergence and failure in op-only copies of the deck. A homotopy that raised the resistors a decade at a time with Newton at each step failed at its first step (1e4 Ω), so the difficulty is in Newton at this corner and not in the DC loops themselves.
+
+The figures below, from before the pseudo-resistor holds, are on the schematic OTA and array:
+
+| Run (`signoff sim signoff/phachop.toml BENCH`) | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| ac_hg, bw_hg (Hz) | 1,483 | 1,785 | 2,149 |
+| ac_hg, noise_hg (µVrms) | 0.739 | 0.749 | 0.877 |
+| ac_hg, servo share (µVrms) | 0.438 | 0.461 | 0.572 |
+| ac_lg, bw_lg (Hz) | 16,208 | 19,507 | 23,367 |
+| stability, loop_pm (deg) | 90.4 to 91.7 | 90.3 to 91.6 | 90.5 to 91.5 |
+| stability, cmfb_pm (deg) | 86.1 to 89.5 | 85.8 to 88.5 | 85.5 to 88.4 |
+| stability, servo_pm (deg) | 90.0 | 90.0 | 89.9 to 90.1 |
+
+These come from the schematic with the chopper extracted (runs build/held5_slow_cold, build/held5_tt, build/held6_fh, build/held6_lg and build/held6_st). At tt and fast_hot they differ a little from those of the earlier benches (bw_hg 1,779 and 2,141 Hz, noise_hg 0.750 and 0.885 µVrms, servo share 0.462 and 0.583 µVrms), because the servo outputs now sit at their own common-mode level rather than at vmid.
