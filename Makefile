@@ -43,10 +43,12 @@ $(LOGIC): build/chop_ctrl/chop_ctrl.json scripts/yosys_spice.py
 tt: all
 	signoff sim signoff/phachop.toml modes --corner tt
 
-# AREA ESTIMATE from the schematic devices, logic from synthesis
+# AREA: drawn blocks as laid out, the rest estimated from the schematic
+# devices, the logic from synthesis
 area: all
 	$(PYTHON) scripts/area.py $(NETLISTS) netlist/channel.spice --top channel \
-	  --cell chop_ctrl=$$(awk '/Chip area/ {print $$NF}' build/chop_ctrl/stat.txt)
+	  --cell chop_ctrl=$$(awk '/Chip area/ {print $$NF}' build/chop_ctrl/stat.txt) \
+	  $(foreach cell,$(DRAWN),--drawn $(cell)=build/layout/$(cell).size)
 
 # TESTS
 test:

@@ -63,15 +63,22 @@ def device_area(words):
     return kind, count * (width + 2 * margin) * (length + 2 * margin)
 
 
-def cell_area(cells, name, extra, seen=()):
-    """MIM and MOS area of a cell with everything below it."""
+def empty():
+    return {"mim": 0.0, "mos": 0.0, "res": 0.0, "drawn": 0.0}
+
+
+def cell_area(cells, name, extra, seen=(), drawn=None):
+    """MIM, MOS and resistor area of a cell with everything below it; a drawn cell counts as its layout."""
+    drawn = drawn or {}
+    if name in drawn:
+        return dict(empty(), drawn=drawn[name])
     if name in extra:
-        return {"mim": 0.0, "mos": extra[name], "res": 0.0}
+        return dict(empty(), mos=extra[name])
     if name not in cells:
         raise AreaError(f"no subcircuit {name}")
     if name in seen:
         raise AreaError(f"{name} contains itself")
-    total = {"mim": 0.0, "mos": 0.0, "res": 0.0}
+    total = empty()
     for words in cells[name]:
         if not words[0].lower().startswith("x"):
             continue
@@ -80,10 +87,28 @@ def cell_area(cells, name, extra, seen=()):
             total[found[0]] += found[1]
             continue
         child = next((w.lower() for w in reversed(words[1:]) if "=" not in w), None)
-        below = cell_area(cells, child, extra, seen + (name,))
+        below = cell_area(cells, child, extra, seen + (name,), drawn)
         for kind in total:
             total[kind] += below[kind]
     return total
+
+
+def layout_area(path):
+    """Area of a drawn cell from the width and height, in um, that its layout script wrote."""
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise AreaError(f"cannot read {path}: {error}")
+    if len(words) != 2:
+        raise AreaError(f"{path}: expected a width and a height, got {words!r}")
+    try:
+        width, height = (value(word) for word in words)
+    except AreaError as error:
+        raise AreaError(f"{path}: {error}")
+    if width <= 0 or height <= 0:
+        raise AreaError(f"{path}: a layout of {width} by {height} um")
+    return width * height
 
 
 def main(argv=None):
@@ -92,6 +117,8 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--cell", action="append", default=[], metavar="NAME=UM2",
                         help="a cell given by its own area, such as synthesised logic")
+    parser.add_argument("--drawn", action="append", default=[], metavar="NAME=SIZE",
+                        help="a drawn cell and the file holding its layout's width and height in um")
     args = parser.parse_args(argv)
 
     try:
@@ -103,20 +130,26 @@ def main(argv=None):
         for item in args.cell:
             name, _, area = item.partition("=")
             extra[name.lower()] = value(area)
+        drawn = {}
+        for item in args.drawn:
+            name, _, path = item.partition("=")
+            drawn[name.lower()] = layout_area(path)
         cells = subcircuits(text)
         top = args.top.lower()
         if top not in cells:
             raise AreaError(f"no subcircuit {top}")
-        print(f"{'instance':12} {'cell':12} {'mim_um2':>10} {'mos_um2':>10} {'res_um2':>10}")
+        print(f"{'instance':12} {'cell':12} {'drawn_um2':>10} {'mim_um2':>10} {'mos_um2':>10} {'res_um2':>10}")
         for words in cells[top]:
             if words[0].lower().startswith("x") and not device_area(words):
                 child = next(w.lower() for w in reversed(words[1:]) if "=" not in w)
-                area = cell_area(cells, child, extra)
-                print(f"{words[0].lower():12} {child:12} {area['mim']:10.0f} {area['mos']:10.0f} {area['res']:10.0f}")
-        total = cell_area(cells, top, extra)
+                area = cell_area(cells, child, extra, drawn=drawn)
+                print(f"{words[0].lower():12} {child:12} {area['drawn']:10.0f} {area['mim']:10.0f} "
+                      f"{area['mos']:10.0f} {area['res']:10.0f}")
+        total = cell_area(cells, top, extra, drawn=drawn)
     except (OSError, AreaError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
+    print(f"drawn_um2 = {total['drawn']:.0f}")
     print(f"mim_um2 = {total['mim']:.0f}")
     print(f"mos_um2 = {total['mos']:.0f}")
     print(f"res_um2 = {total['res']:.0f}")

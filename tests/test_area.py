@@ -39,3 +39,29 @@ def test_garbled_value_fails():
 def test_missing_file_fails(tmp_path):
     code, _, _ = run(tmp_path / "none.spice", "--top", "top")
     assert code != 0
+
+
+def test_drawn_cell_counts_as_laid_out(tmp_path):
+    size = tmp_path / "unit.size"
+    size.write_text("20 5\n")
+    code, figures, _ = run(CASES / "small.spice", "--top", "top", "--cell", "logic=100", "--drawn", f"unit={size}")
+    assert code == 0
+    # both units take their 20 x 5 um layout, and nothing of theirs is estimated
+    assert figures["drawn_um2"] == pytest.approx(2 * 100, abs=1)
+    assert figures["mim_um2"] == 0
+    assert figures["mos_um2"] == pytest.approx(100, abs=1)
+    assert figures["area_mm2"] == pytest.approx(300e-6, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", ["20\n", "20 x5\n", "0 5\n", ""])
+def test_garbled_size_fails(tmp_path, text):
+    size = tmp_path / "unit.size"
+    size.write_text(text)
+    code, _, error = run(CASES / "small.spice", "--top", "top", "--cell", "logic=100", "--drawn", f"unit={size}")
+    assert code != 0 and "unit.size" in error
+
+
+def test_missing_size_fails(tmp_path):
+    code, _, error = run(CASES / "small.spice", "--top", "top", "--cell", "logic=100",
+                         "--drawn", f"unit={tmp_path / 'none.size'}")
+    assert code != 0 and "none.size" in error
