@@ -16,11 +16,11 @@ xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
 * the true operating point fails.
 optran 1 1 1 100n 2m 0
 save i(vdd) v(vdd)
-tran 0.25u 1.55m 0 0.25u
+tran 0.25u 0.8m 0 0.25u
 
-* MEAN OVER 20 CHOPPER PERIODS
+* MEAN OVER 10 CHOPPER PERIODS
 let psup = -v(vdd)*i(vdd)
-meas tran pavg avg psup from=1.05m to=1.55m
+meas tran pavg avg psup from=0.55m to=0.8m
 let power_uw = 1e6*pavg
 echo "power_uw = $&power_uw"
 .endc
