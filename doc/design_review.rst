@@ -135,7 +135,12 @@ covers it. Benches are named as in ``signoff/phachop.toml``.
        landed on a diode stack and no operating point was found.
      - high
      - Every bench aid reads its reference through a controlled source (an
-       unloaded copy) and never connects to the DUT's reference nodes.
+       unloaded copy) and never connects to the DUT's reference nodes. The
+       servo outputs are tied to each other at DC, so the servo's own
+       common-mode loop sets their level, and the held benches find their
+       operating point in two passes: a pseudo-transient with the DC loops
+       also closed through resistors, then Newton seeded from it with the
+       resistors out (doc/notes/held-op-slow-cold.md).
      - ``ac_hg``, ``ac_lg``, ``stability`` at slow_cold
    * - R12
      - thd_lg was −44 dB at slow_cold, because the servo's output common mode
@@ -187,7 +192,11 @@ covers it. Benches are named as in ``signoff/phachop.toml``.
        output's offset and drift, ``scripts/sine_fit.py``), one-pass servo
        searches, the logic's transistors only in the channel, modes, power
        and start-up benches, and the longest benches first in the
-       configuration.
+       configuration. The power bench averages 10 chopper periods after
+       0.55 ms. The drawn OTA's one instance a finger doubles the channel
+       benches' run time; merging the fingers back halved it but lost
+       operating points (doc/notes/ota-merged-fingers.md), so the budget is
+       not met yet and stands in signoff/pending.
      - ``.ci/run``'s printed wall times; the README's simulation time
    * - R18
      - The servo's MIM units were 129 and 115.5 µm square, over the kit's

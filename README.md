@@ -3,7 +3,7 @@ phachop
 
 phachop is one recording channel of an implanted epidural ECoG chip for speech decoding, in IHP SG13G2 at 1.1 to 1.3 V and 0 to 70 °C. It is a chopper-stabilised, capacitively coupled instrumentation amplifier. The input chopper moves the electrode signal to 40 kHz, above the flicker corner of the OTA's input pair, and a demodulator at the OTA's folding nodes brings it back, so the 70 to 150 Hz high-gamma band is amplified with white noise only. A DC servo cancels up to ±300 mV of electrode offset through its own capacitors. Two ranges are set by a pin: 40 dB with at least 500 Hz of bandwidth, and 26 dB with at least 7.5 kHz.
 
-Every block is at transistor level. The chopper is drawn (`layout/chopper.tcl`) and every bench simulates its three instances from the extracted layout; the other blocks are simulated from their schematics.
+Every block is at transistor level. The chopper, the capacitor array and the OTA with its demodulator are drawn (`layout/`), and every bench simulates them from their extracted layout; the other blocks are simulated from their schematics.
 
 ## Block diagram
 
@@ -37,9 +37,21 @@ The closed-loop gain is Cin/Cfb, and the OTA's gm against Cout sets the bandwidt
 
 ## Layout
 
-The chopper is drawn by a short Magic script with four identical switch strips, each with its half-size dummy finger, and shared control buses on metal 2 and 3. It is DRC clean in the kit's KLayout deck, matches its schematic in Netgen, and is extracted with capacitance only; `signoff run signoff/chopper.toml` checks it alone, with the worst input-switch Ron at every corner as its row. The OTA and the capacitor array are not drawn yet.
+The core is drawn: the three choppers, the capacitor array and the OTA with its demodulator, each by one short Magic script in `layout/` that uses the kit's device generators and places, matches and wires by hand. `make layout` writes their GDS into `build/layout`. Each is DRC clean in the kit's KLayout deck, matches its schematic in Netgen and is extracted with capacitance only, and each has its own configuration with one row on the block alone. Every channel bench simulates the three drawn blocks from their extracted netlists; the CMFB, servo, cap_out and bias blocks are simulated from their schematics, the servo with estimated loads on its two sensitive nodes and the others with their devices only.
+
+| block | script | size | matching | own configuration and row |
+|---|---|---|---|---|
+| chopper | `layout/chopper.tcl` | 16.2 × 14.7 µm | four identical switch strips, each with a half-size dummy finger | `signoff/chopper.toml`, worst Ron of an input switch |
+| capacitor array | `layout/cap_array.tcl` | 264.1 × 199.0 µm | Cin and Chp rows of both sides interleaved about the centre, Cfb and Cfb_lg in the two centre rows, a ring of dummy units, grounded shields between the feedback tracks | `signoff/cap_array.toml`, high-gain ratio error |
+| OTA with demodulator | `layout/ota.tcl` | 268.7 × 380.4 µm | input pair in A B B A units of two fingers in one well, sinks and tops interdigitated row by row with end dummies, every finger as wide as the schematic's w/ng, a grounded column between the input and output trunks | `signoff/ota.toml`, input-referred noise at 40 kHz |
+
+The notes `doc/notes/layout-chopper.md`, `layout-cap-array.md` and `layout-ota.md` give the floorplans and the wiring capacitance of the sensitive nodes. `signoff/chopper.toml` also carries the planted layout fault, a switch path drawn on the wrong phase, which LVS catches.
 
 ![chopper layout, 16.2 x 14.7 µm](doc/img/chopper_layout.png)
+
+![capacitor array layout, 264.1 x 199.0 µm](doc/img/cap_array_layout.png)
+
+![OTA layout, 268.7 x 380.4 µm](doc/img/ota_layout.png)
 
 ## Results
 
@@ -108,4 +120,4 @@ The transient benches run with tmax 0.25 µs and reltol 1e-3, over the shortest 
 
 ## Area
 
-The drawn chopper measures 237 µm² (16.2 by 14.7 µm), three instances 712 µm². Everything else is estimated from the schematic devices with a margin around each (`make area`, `scripts/area.py`): 0.54 mm² in all, of which 0.39 mm² is MIM (the servo's C_int and Cres, cap_out and the capacitor array), 0.12 mm² transistors (mostly the servo's large-area input pair and loads) and 0.025 mm² resistors (the 21 MΩ vmid divider). The logic adds 330 µm² of kit cells after synthesis. This is well over the plan's 0.13 to 0.15 mm²; the servo's 100 pF integrating capacitors and 92 pF reservoirs a side set most of it.
+`make area` adds the drawn blocks as laid out to an estimate of the rest from the schematic devices, with a margin round each, and the logic from synthesis. The drawn core measures 0.155 mm²: the OTA 268.7 by 380.4 µm, the capacitor array 264.1 by 199.0 µm and three choppers of 16.2 by 14.65 µm. The estimate of the rest is 0.486 mm², of which 0.357 mm² is MIM (the servo's C_int and Cres and cap_out), 0.104 mm² transistors (mostly the servo's large-area input pair and loads) and 0.025 mm² resistors (the 21 MΩ vmid divider). The logic adds 330 µm² of kit cells. The total, 0.64 mm², is well over the plan's 0.13 to 0.15 mm². The servo's 100 pF integrating capacitors and 92 pF reservoirs a side set most of the estimate, and the OTA came out six times its schematic estimate, because its L = 60 µm tops, its 40 µm booster fingers and two wiring channels a row set its size.
