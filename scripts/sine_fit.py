@@ -62,8 +62,14 @@ def tone(time, signal, freq, start, stop, period):
         raise FitError(f"{keep.sum()} points between {start:g} and {stop:g} s")
     if time[keep][0] > start + 0.01 * (stop - start) or time[keep][-1] < stop - 0.01 * (stop - start):
         raise FitError(f"the data does not cover {start:g} to {stop:g} s")
-    if np.any(np.diff(time) <= 0):
-        raise FitError("time does not increase")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise FitError("time runs backwards")
+
+    # ngspice steps of a few fs around a breakpoint print as equal times; the
+    # last sample of each tie is kept
+    last = np.append(step > 0, True)
+    time, signal = time[last], signal[last]
     t, y = period_means(time, signal, start, stop, period)
 
     phase = 2 * math.pi * freq * t

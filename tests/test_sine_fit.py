@@ -152,3 +152,25 @@ def test_reference_from_another_file_fails(tmp_path):
     one, two = two_files(tmp_path)
     result = run("--data", str(one), "--data", str(two), "--freq", "200", "--gain", "g:0.5e-3:2.5e-3:vo0:vi")
     assert result.returncode != 0
+
+
+def test_printed_ties_keep_the_gain(tmp_path):
+    # steps shorter than the printed digits come out as equal times
+    data = tmp_path / "wave.txt"
+    channel_case(data)
+    lines = data.read_text().splitlines()
+    tied = lines[:2001] + [lines[2000]] * 3 + lines[2001:]
+    data.write_text("\n".join(tied) + "\n")
+    result = run("--data", str(data), "--freq", "200", "--gain", "high:0.5e-3:2.5e-3:vo:vi")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["high"] == pytest.approx(40.0, abs=0.02)
+
+
+def test_time_running_backwards_fails(tmp_path):
+    data = tmp_path / "wave.txt"
+    channel_case(data)
+    lines = data.read_text().splitlines()
+    lines[2000], lines[2001] = lines[2001], lines[2000]
+    data.write_text("\n".join(lines) + "\n")
+    result = run("--data", str(data), "--freq", "200", "--gain", "high:0.5e-3:2.5e-3:vo:vi")
+    assert result.returncode != 0 and "backwards" in result.stderr
