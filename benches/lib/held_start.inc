@@ -2,15 +2,14 @@
 * At slow_cold Newton finds no operating point from the default start, and
 * the pseudo-transient cannot act through the 1 EH DC loops, which stay open
 * while it runs. The first pass closes the same loops through resistors as
-* well, so a pseudo-transient from zero settles them. It also holds nodes
-* that would still be moving after 2 ms near where the circuit puts them:
-* the servo outputs and the femtoampere sense node of their common-mode loop
-* at a copy of vmid, and the OTA's pseudo-resistor chains at a copy of
-* vcm_in. The second pass takes the resistors out and starts from the first
-* pass's voltages on the OTA and servo nodes. A .nodeset only seeds the first
-* iterations and is then released, so the operating point is the circuit's
-* own. The second pass may fall back on gmin or source stepping, never on
-* the pseudo-transient.
+* well, so a pseudo-transient from zero settles them. It also holds the servo
+* outputs and the femtoampere sense node of their common-mode loop at a copy
+* of vmid, near where that loop puts them. The second pass takes the
+* resistors out and starts from the first pass's voltages on the OTA and
+* servo nodes, but not on the OTA's pseudo-resistor chains, which are still
+* moving after 2 ms. A .nodeset only seeds the first iterations and is then
+* released, so the operating point is the circuit's own. The second pass may
+* fall back on gmin or source stepping, never on the pseudo-transient.
 .param held_r = 1k
 rdcp_start dcp xdut.vip {held_r} noisy=0
 rdcn_start dcn xdut.vin {held_r} noisy=0
@@ -20,17 +19,6 @@ rservon_start xdut.hpn svmid_start {held_r} noisy=0
 rsump_start xdut.xservo.sump svref {held_r} noisy=0
 rsumn_start xdut.xservo.sumn svref {held_r} noisy=0
 rcms_start xdut.xservo.cms svmid_start {held_r} noisy=0
-bsvcmin_start svcmin_start 0 v = v(xdut.vcm_in)
-rpr_n1_start xdut.xota.pr_n1 svcmin_start {held_r} noisy=0
-rpr_n2_start xdut.xota.pr_n2 svcmin_start {held_r} noisy=0
-rpr_n3_start xdut.xota.pr_n3 svcmin_start {held_r} noisy=0
-rpr_n4_start xdut.xota.pr_n4 svcmin_start {held_r} noisy=0
-rpr_n5_start xdut.xota.pr_n5 svcmin_start {held_r} noisy=0
-rpr_p1_start xdut.xota.pr_p1 svcmin_start {held_r} noisy=0
-rpr_p2_start xdut.xota.pr_p2 svcmin_start {held_r} noisy=0
-rpr_p3_start xdut.xota.pr_p3 svcmin_start {held_r} noisy=0
-rpr_p4_start xdut.xota.pr_p4 svcmin_start {held_r} noisy=0
-rpr_p5_start xdut.xota.pr_p5 svcmin_start {held_r} noisy=0
 
 * OUTPUTS AND INPUTS
 .nodeset v(outn)={held_ns1}
@@ -60,84 +48,72 @@ rpr_p5_start xdut.xota.pr_p5 svcmin_start {held_r} noisy=0
 .nodeset v(xdut.xota.vgpr)={held_ns22}
 .nodeset v(xdut.xota.vra)={held_ns23}
 .nodeset v(xdut.xota.vref)={held_ns24}
-.nodeset v(xdut.xota.pr_n1)={held_ns25}
-.nodeset v(xdut.xota.pr_n2)={held_ns26}
-.nodeset v(xdut.xota.pr_n3)={held_ns27}
-.nodeset v(xdut.xota.pr_n4)={held_ns28}
-.nodeset v(xdut.xota.pr_n5)={held_ns29}
-.nodeset v(xdut.xota.pr_p1)={held_ns30}
-.nodeset v(xdut.xota.pr_p2)={held_ns31}
-.nodeset v(xdut.xota.pr_p3)={held_ns32}
-.nodeset v(xdut.xota.pr_p4)={held_ns33}
-.nodeset v(xdut.xota.pr_p5)={held_ns34}
 .param held_ns7={vdd/2} held_ns8={vdd/2} held_ns9={vdd/2} held_ns10={vdd/2} held_ns11={vdd/2} held_ns12={vdd/2}
 .param held_ns13={vdd/2} held_ns14={vdd/2} held_ns15={vdd/2} held_ns16={vdd/2} held_ns17={vdd/2} held_ns18={vdd/2}
 .param held_ns19={vdd/2} held_ns20={vdd/2} held_ns21={vdd/2} held_ns22={vdd/2} held_ns23={vdd/2} held_ns24={vdd/2}
-.param held_ns25={vdd/2} held_ns26={vdd/2} held_ns27={vdd/2} held_ns28={vdd/2} held_ns29={vdd/2} held_ns30={vdd/2}
-.param held_ns31={vdd/2} held_ns32={vdd/2} held_ns33={vdd/2} held_ns34={vdd/2}
 
 * SERVO
-.nodeset v(xdut.xservo.cd)={held_ns35}
-.nodeset v(xdut.xservo.ce)={held_ns36}
-.nodeset v(xdut.xservo.cg)={held_ns37}
-.nodeset v(xdut.xservo.cms)={held_ns38}
-.nodeset v(xdut.xservo.ct)={held_ns39}
-.nodeset v(xdut.xservo.cxn)={held_ns40}
-.nodeset v(xdut.xservo.cxp)={held_ns41}
-.nodeset v(xdut.xservo.gn)={held_ns42}
-.nodeset v(xdut.xservo.gp)={held_ns43}
-.nodeset v(xdut.xservo.gr)={held_ns44}
-.nodeset v(xdut.xservo.kd)={held_ns45}
-.nodeset v(xdut.xservo.ke)={held_ns46}
-.nodeset v(xdut.xservo.kt)={held_ns47}
-.nodeset v(xdut.xservo.l1n)={held_ns48}
-.nodeset v(xdut.xservo.l1p)={held_ns49}
-.nodeset v(xdut.xservo.l1r)={held_ns50}
-.nodeset v(xdut.xservo.midn)={held_ns51}
-.nodeset v(xdut.xservo.midp)={held_ns52}
-.nodeset v(xdut.xservo.nb)={held_ns53}
-.nodeset v(xdut.xservo.rsd)={held_ns54}
-.nodeset v(xdut.xservo.rstn)={held_ns55}
-.nodeset v(xdut.xservo.sumn)={held_ns56}
-.nodeset v(xdut.xservo.sump)={held_ns57}
-.nodeset v(xdut.xservo.tail)={held_ns58}
-.nodeset v(xdut.xservo.vbl)={held_ns59}
-.nodeset v(xdut.xservo.vrp)={held_ns60}
-.nodeset v(xdut.xservo.wa)={held_ns61}
-.nodeset v(xdut.xservo.wb)={held_ns62}
-.nodeset v(xdut.xservo.xa)={held_ns63}
-.nodeset v(xdut.xservo.xb)={held_ns64}
-.nodeset v(xdut.xservo.za)={held_ns65}
-.nodeset v(xdut.xservo.zb)={held_ns66}
-.nodeset v(xdut.xservo.pran1)={held_ns67}
-.nodeset v(xdut.xservo.pran2)={held_ns68}
-.nodeset v(xdut.xservo.pran3)={held_ns69}
-.nodeset v(xdut.xservo.pran4)={held_ns70}
-.nodeset v(xdut.xservo.pran5)={held_ns71}
-.nodeset v(xdut.xservo.prap1)={held_ns72}
-.nodeset v(xdut.xservo.prap2)={held_ns73}
-.nodeset v(xdut.xservo.prap3)={held_ns74}
-.nodeset v(xdut.xservo.prap4)={held_ns75}
-.nodeset v(xdut.xservo.prap5)={held_ns76}
-.nodeset v(xdut.xservo.prbn1)={held_ns77}
-.nodeset v(xdut.xservo.prbn2)={held_ns78}
-.nodeset v(xdut.xservo.prbn3)={held_ns79}
-.nodeset v(xdut.xservo.prbn4)={held_ns80}
-.nodeset v(xdut.xservo.prbn5)={held_ns81}
-.nodeset v(xdut.xservo.prbp1)={held_ns82}
-.nodeset v(xdut.xservo.prbp2)={held_ns83}
-.nodeset v(xdut.xservo.prbp3)={held_ns84}
-.nodeset v(xdut.xservo.prbp4)={held_ns85}
-.nodeset v(xdut.xservo.prbp5)={held_ns86}
-.param held_ns35={vdd/2} held_ns36={vdd/2} held_ns37={vdd/2} held_ns38={vdd/2} held_ns39={vdd/2} held_ns40={vdd/2}
-.param held_ns41={vdd/2} held_ns42={vdd/2} held_ns43={vdd/2} held_ns44={vdd/2} held_ns45={vdd/2} held_ns46={vdd/2}
-.param held_ns47={vdd/2} held_ns48={vdd/2} held_ns49={vdd/2} held_ns50={vdd/2} held_ns51={vdd/2} held_ns52={vdd/2}
-.param held_ns53={vdd/2} held_ns54={vdd/2} held_ns55={vdd/2} held_ns56={vdd/2} held_ns57={vdd/2} held_ns58={vdd/2}
-.param held_ns59={vdd/2} held_ns60={vdd/2} held_ns61={vdd/2} held_ns62={vdd/2} held_ns63={vdd/2} held_ns64={vdd/2}
-.param held_ns65={vdd/2} held_ns66={vdd/2} held_ns67={vdd/2} held_ns68={vdd/2} held_ns69={vdd/2} held_ns70={vdd/2}
-.param held_ns71={vdd/2} held_ns72={vdd/2} held_ns73={vdd/2} held_ns74={vdd/2} held_ns75={vdd/2} held_ns76={vdd/2}
-.param held_ns77={vdd/2} held_ns78={vdd/2} held_ns79={vdd/2} held_ns80={vdd/2} held_ns81={vdd/2} held_ns82={vdd/2}
-.param held_ns83={vdd/2} held_ns84={vdd/2} held_ns85={vdd/2} held_ns86={vdd/2}
+.nodeset v(xdut.xservo.cd)={held_ns25}
+.nodeset v(xdut.xservo.ce)={held_ns26}
+.nodeset v(xdut.xservo.cg)={held_ns27}
+.nodeset v(xdut.xservo.cms)={held_ns28}
+.nodeset v(xdut.xservo.ct)={held_ns29}
+.nodeset v(xdut.xservo.cxn)={held_ns30}
+.nodeset v(xdut.xservo.cxp)={held_ns31}
+.nodeset v(xdut.xservo.gn)={held_ns32}
+.nodeset v(xdut.xservo.gp)={held_ns33}
+.nodeset v(xdut.xservo.gr)={held_ns34}
+.nodeset v(xdut.xservo.kd)={held_ns35}
+.nodeset v(xdut.xservo.ke)={held_ns36}
+.nodeset v(xdut.xservo.kt)={held_ns37}
+.nodeset v(xdut.xservo.l1n)={held_ns38}
+.nodeset v(xdut.xservo.l1p)={held_ns39}
+.nodeset v(xdut.xservo.l1r)={held_ns40}
+.nodeset v(xdut.xservo.midn)={held_ns41}
+.nodeset v(xdut.xservo.midp)={held_ns42}
+.nodeset v(xdut.xservo.nb)={held_ns43}
+.nodeset v(xdut.xservo.rsd)={held_ns44}
+.nodeset v(xdut.xservo.rstn)={held_ns45}
+.nodeset v(xdut.xservo.sumn)={held_ns46}
+.nodeset v(xdut.xservo.sump)={held_ns47}
+.nodeset v(xdut.xservo.tail)={held_ns48}
+.nodeset v(xdut.xservo.vbl)={held_ns49}
+.nodeset v(xdut.xservo.vrp)={held_ns50}
+.nodeset v(xdut.xservo.wa)={held_ns51}
+.nodeset v(xdut.xservo.wb)={held_ns52}
+.nodeset v(xdut.xservo.xa)={held_ns53}
+.nodeset v(xdut.xservo.xb)={held_ns54}
+.nodeset v(xdut.xservo.za)={held_ns55}
+.nodeset v(xdut.xservo.zb)={held_ns56}
+.nodeset v(xdut.xservo.pran1)={held_ns57}
+.nodeset v(xdut.xservo.pran2)={held_ns58}
+.nodeset v(xdut.xservo.pran3)={held_ns59}
+.nodeset v(xdut.xservo.pran4)={held_ns60}
+.nodeset v(xdut.xservo.pran5)={held_ns61}
+.nodeset v(xdut.xservo.prap1)={held_ns62}
+.nodeset v(xdut.xservo.prap2)={held_ns63}
+.nodeset v(xdut.xservo.prap3)={held_ns64}
+.nodeset v(xdut.xservo.prap4)={held_ns65}
+.nodeset v(xdut.xservo.prap5)={held_ns66}
+.nodeset v(xdut.xservo.prbn1)={held_ns67}
+.nodeset v(xdut.xservo.prbn2)={held_ns68}
+.nodeset v(xdut.xservo.prbn3)={held_ns69}
+.nodeset v(xdut.xservo.prbn4)={held_ns70}
+.nodeset v(xdut.xservo.prbn5)={held_ns71}
+.nodeset v(xdut.xservo.prbp1)={held_ns72}
+.nodeset v(xdut.xservo.prbp2)={held_ns73}
+.nodeset v(xdut.xservo.prbp3)={held_ns74}
+.nodeset v(xdut.xservo.prbp4)={held_ns75}
+.nodeset v(xdut.xservo.prbp5)={held_ns76}
+.param held_ns25={vdd/2} held_ns26={vdd/2} held_ns27={vdd/2} held_ns28={vdd/2} held_ns29={vdd/2} held_ns30={vdd/2}
+.param held_ns31={vdd/2} held_ns32={vdd/2} held_ns33={vdd/2} held_ns34={vdd/2} held_ns35={vdd/2} held_ns36={vdd/2}
+.param held_ns37={vdd/2} held_ns38={vdd/2} held_ns39={vdd/2} held_ns40={vdd/2} held_ns41={vdd/2} held_ns42={vdd/2}
+.param held_ns43={vdd/2} held_ns44={vdd/2} held_ns45={vdd/2} held_ns46={vdd/2} held_ns47={vdd/2} held_ns48={vdd/2}
+.param held_ns49={vdd/2} held_ns50={vdd/2} held_ns51={vdd/2} held_ns52={vdd/2} held_ns53={vdd/2} held_ns54={vdd/2}
+.param held_ns55={vdd/2} held_ns56={vdd/2} held_ns57={vdd/2} held_ns58={vdd/2} held_ns59={vdd/2} held_ns60={vdd/2}
+.param held_ns61={vdd/2} held_ns62={vdd/2} held_ns63={vdd/2} held_ns64={vdd/2} held_ns65={vdd/2} held_ns66={vdd/2}
+.param held_ns67={vdd/2} held_ns68={vdd/2} held_ns69={vdd/2} held_ns70={vdd/2} held_ns71={vdd/2} held_ns72={vdd/2}
+.param held_ns73={vdd/2} held_ns74={vdd/2} held_ns75={vdd/2} held_ns76={vdd/2}
 
 .control
 * FIRST PASS
@@ -152,8 +128,6 @@ set held_nodes = ( $held_nodes outn outp xdut.hpn xdut.hpp xdut.vin xdut.vip )
 set held_nodes = ( $held_nodes xdut.xota.bm_n xdut.xota.bm_p xdut.xota.bt_n xdut.xota.bt_p xdut.xota.fold_a xdut.xota.fold_b )
 set held_nodes = ( $held_nodes xdut.xota.ncg_n xdut.xota.ncg_p xdut.xota.src_n xdut.xota.src_p xdut.xota.tail xdut.xota.top_n )
 set held_nodes = ( $held_nodes xdut.xota.top_p xdut.xota.vbn xdut.xota.vbpc xdut.xota.vgpr xdut.xota.vra xdut.xota.vref )
-set held_nodes = ( $held_nodes xdut.xota.pr_n1 xdut.xota.pr_n2 xdut.xota.pr_n3 xdut.xota.pr_n4 xdut.xota.pr_n5 xdut.xota.pr_p1 )
-set held_nodes = ( $held_nodes xdut.xota.pr_p2 xdut.xota.pr_p3 xdut.xota.pr_p4 xdut.xota.pr_p5 )
 set held_nodes = ( $held_nodes xdut.xservo.cd xdut.xservo.ce xdut.xservo.cg xdut.xservo.cms xdut.xservo.ct xdut.xservo.cxn )
 set held_nodes = ( $held_nodes xdut.xservo.cxp xdut.xservo.gn xdut.xservo.gp xdut.xservo.gr xdut.xservo.kd xdut.xservo.ke )
 set held_nodes = ( $held_nodes xdut.xservo.kt xdut.xservo.l1n xdut.xservo.l1p xdut.xservo.l1r xdut.xservo.midn xdut.xservo.midp )

@@ -37,21 +37,21 @@ An op after a DC sweep starts again from scratch in ngspice, and so does the op 
 The held benches (ac_hg, ac_lg, stability) now find their operating point in two passes (`benches/lib/held_start.inc`).
 
 - The servo outputs are tied to each other by one 1e18 H inductor in place of the two holds to vmid (`benches/lib/servo_dc.inc`), so the servo's own common-mode loop sets their level.
-- The first pass adds 1 kΩ resistors beside the DC-loop inductors. Through 1 kΩ it also holds the nodes that a 2 ms pseudo-transient leaves moving: the servo outputs and the common-mode sense node cms at a copy of vmid, and the ten nodes of the OTA's pseudo-resistor chains at a copy of vcm_in. A pseudo-transient from zero (`optran 0 0 0 1u 2m 0`) then settles in 10 to 20 s, because the resistors close the loops that the inductors leave open during it.
-- The second pass sets those resistors to 1e30 Ω and seeds Newton with .nodeset on 86 OTA and servo nodes at the first pass's values. The pseudo-transient is switched off for it, so a second pass that fails stops the run instead of landing on a false point.
+- The first pass adds 1 kΩ resistors beside the DC-loop inductors, and holds the servo outputs and the common-mode sense node cms at a copy of vmid through 1 kΩ. A pseudo-transient from zero (`optran 0 0 0 1u 2m 0`) then settles in 10 to 20 s, because the resistors close the loops that the inductors leave open during it.
+- The second pass sets those resistors to 1e30 Ω and seeds Newton with .nodeset on 76 OTA and servo nodes at the first pass's values, leaving out the OTA's pseudo-resistor chains, which are still moving after 2 ms. The pseudo-transient is switched off for it, so a second pass that fails stops the run instead of landing on a false point.
 
-We got there in four attempts, each run on the slow_cold ac_hg deck:
+Four attempts, each run on the slow_cold ac_hg deck, led to the third row below, which the benches use:
 
 | first pass holds | seeded nodes | result |
 |---|---|---|
 | DC loops only, Newton and stepping before the pseudo-transient | all 86 | the first pass failed: the .nodeset defaults left it at nan before the pseudo-transient |
 | DC loops and servo outputs, pseudo-transient only | 67 (no pseudo-resistor chains, no servo common-mode nodes) | second pass failed; cms had settled at 1.08 V against 0.545 V |
 | as above, and cms | 76 | converged by true gmin stepping with the schematic OTA and array (build/held5_slow_cold); failed with the drawn OTA and array; cxp and cxn held as well broke the first pass at tt |
-| as above, and the OTA's pseudo-resistor chains | 86 | converged by true gmin stepping with the drawn OTA and array (build/homo2) |
+| as above, and the OTA's pseudo-resistor chains at a copy of vcm_in | 86 | converged by true gmin stepping on one slow_cold deck with the OTA's fingers merged (build/homo2), failed on the same deck with Magic's unmerged extraction (build/um_sc), and broke the first pass at tt in the sign-off run; taken out again |
 
 The start is still not robust. Seeds that differed by 0.3 mV on the servo outputs decided between convergence and failure in op-only copies of the deck. A homotopy that raised the resistors a decade at a time with Newton at each step failed at its first step (1e4 Ω), so the difficulty is in Newton at this corner and not in the DC loops themselves.
 
-The figures below, from before the pseudo-resistor holds, are on the schematic OTA and array:
+The figures below are on the schematic OTA and array:
 
 | Run (`signoff sim signoff/phachop.toml BENCH`) | slow_cold | tt | fast_hot |
 |---|---|---|---|
