@@ -55,42 +55,44 @@ The notes `doc/notes/layout-chopper.md`, `layout-cap-array.md` and `layout-ota.m
 
 ## Results
 
-Every figure below is from `signoff run signoff/phachop.toml` on this machine (run of 2026-12-22, 1,445 s on 8 cores). The chopper is simulated from its extracted layout (capacitance only) in every bench; the other blocks are simulated from their schematics, so no figure is on an extracted core yet. Each row names its bench, a deck in `benches/`, and the corner of its worst value. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). The noise is the specification's estimate: a .noise run with the choppers held in phase 1, devices ahead of the demodulator taken at 40 kHz with the π²/8 fold-back and the rest integrated over the band, source resistors noiseless. Gains are least-squares tone fits (`scripts/sine_fit.py`) over windows of 1.5 to 3 ms, with the output's offset and linear drift fitted alongside the tone.
+Every figure below is from the sign-off run of a clean-clone CI run (`bash .ci/run` with an empty HOME) on this machine. The chopper, the capacitor array and the OTA are simulated from their extracted layouts (capacitance only) in every bench, so every figure is on the extracted core with the CMFB, servo, cap_out, bias and logic from their schematics; signoff calls such a run "schematic" because the top level is a netlist. Each row names its bench, a deck in `benches/`, and the corner of its worst value. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). The noise is the specification's estimate: a .noise run with the choppers held in phase 1, devices ahead of the demodulator taken at 40 kHz with the π²/8 fold-back and the rest integrated over the band, source resistors noiseless. Gains are least-squares tone fits (`scripts/sine_fit.py`) over windows of 1.5 to 3 ms, with the output's offset and linear drift fitted alongside the tone.
 
 | row | limit | worst figure | bench, corner | status |
 |---|---|---|---|---|
-| gain_hg | 39 to 41 dB | 39.35 dB | gain_hg, slow_cold | met |
-| gain_lg | 25 to 27 dB | 25.53 dB | gain_lg, slow_cold | met |
-| bw_hg | ≥ 500 Hz | 1,779 Hz | ac_hg, tt | open: no operating point at slow_cold |
-| bw_lg | ≥ 7.5 kHz | 19.4 kHz | ac_lg, tt | open: no operating point at slow_cold |
-| noise_hg | ≤ 1.0 µVrms | 0.885 µVrms (0.750 at tt) | ac_hg, fast_hot | open: no operating point at slow_cold |
-| noise_lg (stretch) | ≤ 5 µVrms | 3.87 µVrms | ac_lg, fast_hot | printed only |
-| thd_lg | ≤ −60 dB | −61.98 dB (−65.7 at slow_cold) | thd_lg, tt | met |
-| cmrr_hg | ≥ 80 dB | 94.6 dB (10 samples, 94.6 to 103.3) | cmrr_hg, tt sample 9 | met |
-| servo_offset | ≤ 1 dB | 0.07 dB | servo_hg, fast_hot | open: tt vos −0.3 and slow_cold stop |
+| gain_hg | 39 to 41 dB | 39.23 dB | gain_hg, slow_cold | met |
+| gain_lg | 25 to 27 dB | 25.43 dB | gain_lg, slow_cold | met |
+| bw_hg | ≥ 500 Hz | 1,749 Hz | ac_hg, tt | open: no operating point at slow_cold |
+| bw_lg | ≥ 7.5 kHz | 15.9 kHz | ac_lg, slow_cold | met |
+| noise_hg | ≤ 1.0 µVrms | 0.866 µVrms (0.745 at tt) | ac_hg, fast_hot | open: no operating point at slow_cold |
+| noise_lg (stretch) | ≤ 5 µVrms | 3.88 µVrms | ac_lg, fast_hot | printed only |
+| thd_lg | ≤ −60 dB | −77.5 dB | thd_lg, slow_cold | met |
+| cmrr_hg | ≥ 80 dB | 93.2 dB (10 samples, 93.2 to 100.4) | cmrr_hg, tt sample 2 | met |
+| servo_offset | ≤ 1 dB | 0.15 dB | servo_hg, fast_hot | open: tt vos +0.3 and slow_cold runs stop |
 | power | ≤ 20 µW | 17.9 µW | power, tt | met |
-| function | 39 to 41 dB | 38.94 dB (39.58 at fast_hot) | channel, tt | open: output steps, no operating point at slow_cold |
-| function_tt | ≤ 1 dB | 0.55 dB | modes, tt | met |
-| loop_pm | ≥ 60° | 90.3° | stability, tt high gain | open: no operating point at slow_cold |
-| cmfb_pm | ≥ 45° | 85.5° | stability, fast_hot low gain | open: no operating point at slow_cold |
-| servo_pm | ≥ 60° | 90.0° | stability, tt | open: no operating point at slow_cold |
+| function | 39 to 41 dB | 39.40 dB (39.45 at fast_hot) | channel, tt | open: no operating point at slow_cold |
+| function_tt | ≤ 1 dB | 0.67 dB | modes, tt | met |
+| loop_pm | ≥ 60° | 90.4° | stability, tt high gain | open: no operating point at slow_cold high gain |
+| cmfb_pm | ≥ 45° | 85.3° | stability, fast_hot low gain | open: as loop_pm |
+| servo_pm | ≥ 60° | 90.0° | stability, tt | open: as loop_pm |
 | startup | ≥ 0.1 µA | 0.208 µA | startup, slow_cold | met |
 | dr_hg, model_noise | | | model | open: the model is not built yet |
 | logic_bench, logic_slack_slow, logic_slack_fast, logic_route | | | logic, flow | open: not built yet |
-| ron_in (design review) | ≤ 5 kΩ | 4.15 kΩ (extracted) | chopper, slow_cold | met |
-| ron_fb (design review) | ≤ 20 kΩ | 4.15 kΩ (extracted) | chopper, slow_cold | met |
+| ron_in (design review) | ≤ 5 kΩ | 4.15 kΩ | chopper, slow_cold | met |
+| ron_fb (design review) | ≤ 20 kΩ | 4.15 kΩ | chopper, slow_cold | met |
 | servo_leak (design review) | ≤ 100 fA | 60.5 fA | servo_leak, fast_hot | met |
-| servo_noise (design review) | ≤ 0.45 µVrms | 0.583 µVrms (0.462 at tt) | ac_hg, fast_hot | open: missed |
-| servo_vg_step (design review) | ≤ 30 mV | 8.5 mV | servo_hg, tt | open: same stops as servo_offset |
-| servo_margin (design review) | ≥ 25 mV | 70.8 mV | servo_hg, tt | open: same stops as servo_offset |
+| servo_noise (design review) | ≤ 0.45 µVrms | 0.573 µVrms (0.462 at tt) | ac_hg, fast_hot | open: missed |
+| servo_vg_step (design review) | ≤ 30 mV | 12.3 mV | servo_hg, slow_cold | open: the same stops as servo_offset |
+| servo_margin (design review) | ≥ 25 mV | 25.5 mV | servo_hg, slow_cold | open: the same stops as servo_offset |
 | startup_held (design review) | ≥ 0.1 µA | 0.208 µA | startup_held, slow_cold | met |
-| chopper_ron_in (chopper alone) | ≤ 5 kΩ | 4.15 kΩ (extracted) | `signoff/chopper.toml`, slow_cold | met |
+| chopper_ron_in (chopper alone) | ≤ 5 kΩ | 4.15 kΩ | `signoff/chopper.toml`, slow_cold | met |
+| cap_array_ratio_hg (array alone) | ±1.2 % | −0.26 % | `signoff/cap_array.toml`, fast_hot | met |
+| ota_noise_40k (OTA alone) | ≤ 35 nV/√Hz | 24.6 nV/√Hz | `signoff/ota.toml`, fast_hot | met |
 
-The THD bench also prints the output common-mode error at the tone's peaks (3.0 mV at tt). Every open row stands in `signoff/pending` with its reason. The crossings of the ranges (`make crossings`, outside CI) are recorded in `doc/crossings.md`; the held-chopper benches find no operating point at the two slow crossings below 70 °C, and everything measured there meets its limit.
+The THD bench also prints the output common-mode error at the tone's peaks (3.1 mV at fast_hot). The held-chopper benches find their operating point in two passes (`benches/lib/held_start.inc`, doc/notes/held-op-slow-cold.md), which still fails at slow_cold in high gain with the drawn core. Every open row stands in `signoff/pending` with its reason. The crossings of the ranges (`make crossings`, outside CI) are recorded in `doc/crossings.md`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. `signoff/phachop.toml` includes the locked rows of the specification (`signoff/phachop.limits.toml`, never edited) and adds the benches, the design-review rows and the planted circuit faults. `signoff/chopper.toml` checks the drawn chopper alone (DRC, LVS, extraction, its Ron at every corner) with a planted layout fault.
+The project needs `signoff`, the sign-off tool installed on the machine. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. `signoff/phachop.toml` includes the locked rows of the specification (`signoff/phachop.limits.toml`, never edited) and adds the benches, the design-review rows and the planted circuit faults. `signoff/chopper.toml`, `signoff/cap_array.toml` and `signoff/ota.toml` check each drawn block alone (DRC, LVS, extraction and one row at every corner); the chopper's carries a planted layout fault.
 
 The main job, the whole channel with its logic through a high, low, high gain sequence at the typical corner:
 
@@ -108,7 +110,7 @@ The tests, which build everything from source, run the scripts' tests and the wh
 | `netlist/channel.spice` | the top level, `channel_core` (analog) and `channel` (with the logic) |
 | `rtl/chop_ctrl.sv` | chopper phases and the range and reset synchronisers |
 | `benches/` | ngspice decks of every row, with shared stimulus in `benches/lib/` |
-| `layout/` | Magic Tcl scripts of the drawn blocks (the chopper) and their make rules |
+| `layout/` | Magic Tcl scripts of the drawn blocks (chopper, capacitor array, OTA) and their make rules |
 | `scripts/` | synthesis to kit cells, the noise-group estimate, the tone fit, the area estimate, the layout picture |
 | `crossings/` | the crossings run (`make crossings`), outside CI, and the script that writes `doc/crossings.md` |
 | `tests/` | tests of the scripts, their cases, and the planted faults |
@@ -116,7 +118,7 @@ The tests, which build everything from source, run the scripts' tests and the wh
 
 ## Simulation time
 
-The transient benches run with tmax 0.25 µs and reltol 1e-3, over the shortest windows that a tone fit with offset and drift terms allows, and signoff starts them longest first (modes, channel, servo_hg, cmrr_hg, power, then the short ones). In the sign-off run above the 64 runs of the benches and of the planted faults took 130 CPU-minutes in all, measured from each run's deck to its log. The longest single runs were modes (627 s), servo_hg at tt (470 and 441 s) and channel at tt (429 s), while two other simulations shared the machine; modes is just over the 10 minutes that a run may take here. The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 1,613 s on 8 cores, of which the phachop sign-off took 1,597 s and the chopper's 7 s, and it printed the same figures. The logic's transistors are simulated only in the channel, modes, power and start-up benches (see `doc/notes/bench-logic-cost.md`). On a machine with 2 cores the sign-off would take about 65 minutes, and on one twice as slow about 130, which is over CI's 120 minutes; that budget is not met yet and stands in `signoff/pending`.
+The transient benches run with tmax 0.25 µs and reltol 1e-3, over the shortest windows that a tone fit with offset and drift terms allows, and the configuration lists the longest benches first (modes, channel, servo_hg, cmrr_hg, power, then the short ones). With the drawn core the channel benches take about twice as long as with the schematics, because Magic's extraction of the OTA has one instance a finger (271 MOS against the schematic's 49). In the first clean-clone CI run with the drawn core the benches' runs took 197 CPU-minutes in all, measured from each run's deck to its log while up to eight shared the machine. The longest single runs were modes (874 s), the six servo_hg runs (610 to 724 s) and channel at fast_hot (552 s), so modes and servo_hg are over the 10 minutes that a run may take here. The whole CI run took 2,315 s of wall time on 8 cores, of which the phachop sign-off took 2,275 s. The logic's transistors are simulated only in the channel, modes, power and start-up benches (see `doc/notes/bench-logic-cost.md`). A merged OTA netlist halved the channel benches' times but lost operating points (`doc/notes/ota-merged-fingers.md`). The budget of about 100 CPU-minutes is not met and stands in `signoff/pending`.
 
 ## Area
 
