@@ -55,7 +55,7 @@ The notes `doc/notes/layout-chopper.md`, `layout-cap-array.md` and `layout-ota.m
 
 ## Results
 
-Every figure below is from the sign-off run of a clean-clone CI run (`bash .ci/run` with an empty HOME) on this machine. The chopper, the capacitor array and the OTA are simulated from their extracted layouts (capacitance only) in every bench, so every figure is on the extracted core with the CMFB, servo, cap_out, bias and logic from their schematics; signoff calls such a run "schematic" because the top level is a netlist. Each row names its bench, a deck in `benches/`, and the corner of its worst value. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). The noise is the specification's estimate: a .noise run with the choppers held in phase 1, devices ahead of the demodulator taken at 40 kHz with the π²/8 fold-back and the rest integrated over the band, source resistors noiseless. Gains are least-squares tone fits (`scripts/sine_fit.py`) over windows of 1.5 to 3 ms, with the output's offset and linear drift fitted alongside the tone.
+Every figure below is from the sign-off run of a clean-clone CI run (`bash .ci/run` with an empty HOME, 2,457 s on 8 cores, SIGNOFF OPEN) on this machine; a run that stopped gives no figure, and its row says so. The chopper, the capacitor array and the OTA are simulated from their extracted layouts (capacitance only) in every bench, so every figure is on the extracted core with the CMFB, servo, cap_out, bias and logic from their schematics; signoff calls such a run "schematic" because the top level is a netlist. Each row names its bench, a deck in `benches/`, and the corner of its worst value. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). The noise is the specification's estimate: a .noise run with the choppers held in phase 1, devices ahead of the demodulator taken at 40 kHz with the π²/8 fold-back and the rest integrated over the band, source resistors noiseless. Gains are least-squares tone fits (`scripts/sine_fit.py`) over windows of 1.5 to 3 ms, with the output's offset and linear drift fitted alongside the tone.
 
 | row | limit | worst figure | bench, corner | status |
 |---|---|---|---|---|
@@ -81,8 +81,8 @@ Every figure below is from the sign-off run of a clean-clone CI run (`bash .ci/r
 | ron_fb (design review) | ≤ 20 kΩ | 4.15 kΩ | chopper, slow_cold | met |
 | servo_leak (design review) | ≤ 100 fA | 60.5 fA | servo_leak, fast_hot | met |
 | servo_noise (design review) | ≤ 0.45 µVrms | 0.573 µVrms (0.462 at tt) | ac_hg, fast_hot | open: missed |
-| servo_vg_step (design review) | ≤ 30 mV | 12.3 mV | servo_hg, slow_cold | open: the same stops as servo_offset |
-| servo_margin (design review) | ≥ 25 mV | 25.5 mV | servo_hg, slow_cold | open: the same stops as servo_offset |
+| servo_vg_step (design review) | ≤ 30 mV | 10.4 mV | servo_hg, tt vos −0.3 | open: the same stops as servo_offset |
+| servo_margin (design review) | ≥ 25 mV | 70.9 mV | servo_hg, tt vos −0.3 | open: the same stops as servo_offset; the stopped slow_cold runs printed 25.5 mV |
 | startup_held (design review) | ≥ 0.1 µA | 0.208 µA | startup_held, slow_cold | met |
 | chopper_ron_in (chopper alone) | ≤ 5 kΩ | 4.15 kΩ | `signoff/chopper.toml`, slow_cold | met |
 | cap_array_ratio_hg (array alone) | ±1.2 % | −0.26 % | `signoff/cap_array.toml`, fast_hot | met |

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-We ran each block's shortest bench once at the crossings of the specification's ranges, with `make -f crossings/crossings.mk crossings` started 2026-12-22 23:15 UTC. The benches were ac_hg, ac_lg, chopper, servo_leak, stability, startup, startup_held, through `signoff sim crossings/crossings.toml` at each corner below on two cores. Every block is simulated from its schematic except the cap_array and the chopper and the ota, which are simulated from the extracted layout. This is a record kept by hand outside CI, and it is no sign-off.
+We ran each block's shortest bench once at the crossings of the specification's ranges, with `make -f crossings/crossings.mk crossings` started 2026-12-22 23:54 UTC. The benches were ac_hg, ac_lg, chopper, servo_leak, stability, startup, startup_held, through `signoff sim crossings/crossings.toml` at each corner below on two cores. Every block is simulated from its schematic except the cap_array and the chopper and the ota, which are simulated from the extracted layout. This is a record kept by hand outside CI, and it is no sign-off.
 
 ## Corners
 
@@ -18,11 +18,11 @@ A value marked ✗ misses its limit. A cell without a value gives the first erro
 
 | figure | limit | unit | netlist | ss_cold_high | ss_hot_low | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|
-| bw_hg | ≥ 500 | Hz | schematic | no value: Transient op failed, timestep too small | 1,412 | 2,070 | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 1,493 |
-| bw_lg | ≥ 7,500 | Hz | schematic | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 15,452 | 22,602 | no value: Transient op failed, timestep too small | no value: Transient op failed, timestep too small |
-| noise_hg | ≤ 1 | uVrms | schematic | no value: Transient op failed, timestep too small | 0.8181 | 0.8629 | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 0.7695 |
-| noise_lg (stretch) | ≤ 5 | uVrms | schematic | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 4.336 | 3.961 | no value: Transient op failed, timestep too small | no value: Transient op failed, timestep too small |
-| servo_noise_counted | ≥ 1e-06 | uVrms | schematic | no value: Transient op failed, timestep too small | 0.4622 | 0.5503 | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 0.4741 |
+| bw_hg | ≥ 500 | Hz | schematic | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 1,412 | no value: Transient op failed, timestep too small | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 1,493 |
+| bw_lg | ≥ 7,500 | Hz | schematic | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 15,452 | 22,602 | no value: Transient op failed, timestep too small | 16,355 |
+| noise_hg | ≤ 1 | uVrms | schematic | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 0.8181 | no value: Transient op failed, timestep too small | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 0.7695 |
+| noise_lg (stretch) | ≤ 5 | uVrms | schematic | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 4.336 | 3.961 | no value: Transient op failed, timestep too small | 3.823 |
+| servo_noise_counted | ≥ 1e-06 | uVrms | schematic | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 0.4622 | no value: Transient op failed, timestep too small | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 0.4741 |
 | loop_pm hg=0 | ≥ 60 | deg | schematic | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 91.65 | 91.52 | 91.73 | 91.58 |
 | loop_pm hg=1 | ≥ 60 | deg | schematic | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 90.44 | 90.53 | 90.41 | 90.38 |
 | cmfb_pm hg=0 | ≥ 45 | deg | schematic | no value: The operating point could not be simulated successfully., ac simulation(s) aborted | 85.62 | 85.26 | 85.19 | 86.16 |
@@ -36,4 +36,4 @@ A value marked ✗ misses its limit. A cell without a value gives the first erro
 | ron_fb | ≤ 20 | kOhm | layout | 1.826 | 3.177 | 1.501 | 2.445 | 1.248 |
 | servo_leak | ≤ 100 | fA | schematic | 38.29 | 32.7 | 47.69 | 38.82 | 39.66 |
 
-18 cells miss their limit or hold no value.
+19 cells miss their limit or hold no value.

@@ -12,4 +12,4 @@ The range control glitches. A copy of the tt channel deck that saves the servo's
 The logic alone, with the same clock, supply and options and 0.5 pF on each chopper drive, runs 3 ms without a glitch (build/dips/logic.sp). Two changes to the clock in the full deck made it worse: 20 ns edges gave the glitch at 75 µs and stopped with "timestep too small" at 212 µs, and 1 kΩ in series with ph1 and ph2 lost the operating point.
 
 ## Status
-Open. The row function is listed in signoff/pending with this figure.
+Open. With the chopper, the capacitor array and the OTA simulated from their extracted layouts, the channel bench reads 39.40 dB at tt and 39.45 dB at fast_hot, close to gain_hg's 39.34 dB, so its fit saw no dip of the earlier size. That run saved no logic node, so whether the flop glitched is not known, and nothing was changed that would explain a difference; the glitch is listed in signoff/pending (range_glitch) until a run shows it gone for a reason. At slow_cold the channel with its logic finds no operating point.

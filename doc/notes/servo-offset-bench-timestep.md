@@ -20,3 +20,7 @@ A copy that saves the input nodes up to the stop shows that every chopper edge d
 
 ## Status
 Not fixed. servo_offset, servo_vg_step and servo_margin have no value at vos = +0.3 V, and are listed in signoff/pending. The runs that finish are not used as figures: the shift at +0.3 V reads 0.56 dB with gear and tmax 1 µs and 1.17 dB with trap, against 0.17 dB at −0.3 V, so it has not been separated from the integration, and the trap run takes 11 minutes. With tmax 1 µs the modes bench also lost its operating point, so every bench keeps tmax 0.25 µs. A series resistance between Cres and CH_hp that matches the input path's time constant would shrink the spike, but 25 kΩ adds about 0.1 µVrms of white noise at the input, so it is not taken without the noise budget's room.
+
+## With the drawn core
+With the chopper, the capacitor array and the OTA simulated from their extracted layouts (first clean-clone CI run with them), the search run at tt and vos = +0.3 V stops at 0.74 ms at node opp, and at slow_cold both signs stop in the measured run, at 2.01 ms (vos = −0.3 V) and 2.74 ms (+0.3 V). There the settled servo outputs sit at 0.175 and 0.919 V, 25 mV inside the class-AB stage's swing. tt at −0.3 V and fast_hot at either sign run through, with shifts of 0.05, 0.06 and 0.15 dB and virtual-ground steps of 8.2 to 10.4 mV.
+
