@@ -122,6 +122,26 @@ for {set k 0} {$k < 20} {incr k} {
     lappend replica_gates vgpr vgpr
 }
 
+# The strips marked PAIR, TAIL or REPLICA take the columns and gates above.
+set patterns [dict create \
+    PAIR [list $pair_columns $pair_gates] \
+    TAIL [list $tail_columns $tail_gates] \
+    REPLICA [list $replica_columns $replica_gates]]
+set resolved {}
+foreach row $rows {
+    lassign $row row_name row_gap strips
+    set filled {}
+    foreach strip $strips {
+        set cols [lindex $strip 7]
+        if {[dict exists $patterns $cols]} {
+            set strip [lreplace $strip 7 8 {*}[dict get $patterns $cols]]
+        }
+        lappend filled $strip
+    }
+    lappend resolved [list $row_name $row_gap $filled]
+}
+set rows $resolved
+
 # TRUNKS
 # Metal3 columns that join a net's tracks across rows. The inputs run on the
 # left and the outputs on the far right, so the input wires never run beside
@@ -242,16 +262,6 @@ foreach row [lreverse $rows] {
     set height 0
     foreach strip $strips {
         lassign $strip name device w l nf gap well cols gates
-        if {$cols eq "PAIR"} {
-            set cols $pair_columns
-            set gates $pair_gates
-        } elseif {$cols eq "REPLICA"} {
-            set cols $replica_columns
-            set gates $replica_gates
-        } elseif {$cols eq "TAIL"} {
-            set cols $tail_columns
-            set gates $tail_gates
-        }
         foreach net $cols {
             if {$net ne "" && $net ni $sd_nets} {lappend sd_nets $net}
         }
@@ -295,16 +305,6 @@ foreach row [lreverse $rows] {
     set row_wells {}
     foreach strip $strips {
         lassign $strip name device w l nf gap well cols gates
-        if {$cols eq "PAIR"} {
-            set cols $pair_columns
-            set gates $pair_gates
-        } elseif {$cols eq "REPLICA"} {
-            set cols $replica_columns
-            set gates $replica_gates
-        } elseif {$cols eq "TAIL"} {
-            set cols $tail_columns
-            set gates $tail_gates
-        }
         lassign [dict get $drawn $name] pads columns
         if {[llength $columns] != [llength $cols] || [llength $pads] != [llength $gates]} {
             error "$name: [llength $columns] columns and [llength $pads] gates drawn"
