@@ -5,12 +5,12 @@
 .include benches/lib/phases.inc
 
 * STIMULUS
-* 1 mVpp differential until 2.5 ms, ending on a zero crossing, then 100 mVpp
-* common mode. sine_fit reads 1 to 2.5 ms and 3 to 4.5 ms. The tones are
-* off (tone = 0) while the servo start is searched.
-.param tone = 0
-bsig vsig 0 v = time < 2.5m ? tone*0.5m*sin(2*pi*200*time) : 0
-bcm vcmsig 0 v = time < 2.5m ? 0 : tone*50m*sin(2*pi*200*(time - 2.5m))
+* 1 mVpp differential and 100 mVpp common mode at 200 Hz, each switched on
+* by the deck (tone_d, tone_c). Both are off while the servo start is
+* searched.
+.param tone_d = 0 tone_c = 0
+vsig vsig 0 sin(0 {tone_d*0.5m} 200)
+vcmsig vcmsig 0 sin(0 {tone_c*50m} 200)
 vhgq hg_q 0 {vdd}
 vhgqn hg_qn 0 0
 
@@ -34,7 +34,7 @@ save v(outp) v(outn) v(sp) v(sn) v(inp) v(inn)
 set hp = 0
 set servo_gain = 40
 repeat 2
-  tran 0.25u 0.5m 0 0.25u
+  tran 0.5u 0.5m 0 0.5u
   let vo = v(outp) - v(outn)
   meas tran odc avg vo from=0.25m to=0.5m
   let next = $hp - odc/$servo_gain
@@ -44,14 +44,32 @@ repeat 2
 end
 echo "hp_v = $hp"
 
-alterparam tone = 1
+* DIFFERENTIAL TONE
+alterparam tone_d = 1
 reset
-tran 0.25u 4.5m 0 0.25u
+tran 0.5u 2m 0 0.5u
 let vo = v(outp) - v(outn)
 let vd = v(sp) - v(sn)
+linearize vo vd
+set diff_plot = "$curplot"
+
+* BOTH TONES
+* The common-mode output is some 80 dB under the differential one and
+* rides on the start's slow settling, which a tone fit over half a period
+* cannot tell from it. The same run without the common-mode tone holds
+* that settling and the differential tone, so the difference is the
+* common-mode response alone.
+alterparam tone_c = 1
+reset
+tran 0.5u 2m 0 0.5u
+let vo = v(outp) - v(outn)
 let vc = (v(inp) + v(inn))/2
+linearize vo vc
+let vo_cm = vo - {$diff_plot}.vo
+let vo_d = {$diff_plot}.vo
+let vd = {$diff_plot}.vd
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt vo vd vc
+wrdata wave.txt vo_d vd vo_cm vc
 .endc
 .end

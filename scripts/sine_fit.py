@@ -49,13 +49,16 @@ def period_means(time, signal, start, stop, period):
     return edges[:-1] + period / 2, np.diff(np.interp(edges, time, area)) / period
 
 
-def tone(time, signal, freq, start, stop, period):
+def tone(time, signal, freq, start, stop, period, bare=False):
     """Amplitude and phase of the tone at freq over [start, stop].
 
     The signal is first averaged over each chopper period, because the ripple
     at the chopping frequency would otherwise leak into a fit of part of a
     tone period. The fit then holds an offset and a linear drift beside the
-    sine and cosine, so the tone is kept apart from a settling tail.
+    sine and cosine, so the tone is kept apart from a settling tail. A bare
+    fit leaves both out, for a signal that is the difference of two runs and
+    holds no settling of its own: over less than a tone period an offset term
+    takes up part of the tone.
     """
     keep = (time >= start) & (time <= stop)
     if keep.sum() < MIN_POINTS:
@@ -74,7 +77,10 @@ def tone(time, signal, freq, start, stop, period):
 
     phase = 2 * math.pi * freq * t
     middle = (start + stop) / 2
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(t), (t - middle) / (stop - middle)])
+    columns = [np.sin(phase), np.cos(phase)]
+    if not bare:
+        columns += [np.ones_like(t), (t - middle) / (stop - middle)]
+    basis = np.column_stack(columns)
     coefficients, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
     if rank < basis.shape[1]:
         raise FitError(f"the window {start:g} to {stop:g} s cannot separate the tone from a drift")
@@ -82,8 +88,8 @@ def tone(time, signal, freq, start, stop, period):
     return math.hypot(sine, cosine), math.atan2(cosine, sine)
 
 
-def gain_db(tables, freq, start, stop, output, reference, period=25e-6):
-    """Gain from reference to output, both columns of one of the tables."""
+def gain_db(tables, freq, start, stop, output, reference, period=25e-6, bare=False):
+    """Gain from reference to output, both columns of one of the tables; bare fits the output alone bare."""
     owners = [table for table in tables if output in table]
     if not owners:
         raise FitError(f"no column {output}")
@@ -91,7 +97,7 @@ def gain_db(tables, freq, start, stop, output, reference, period=25e-6):
     if reference not in table:
         raise FitError(f"no column {reference} beside {output}")
     time = table[next(iter(table))]
-    out, _ = tone(time, table[output], freq, start, stop, period)
+    out, _ = tone(time, table[output], freq, start, stop, period, bare)
     ref, _ = tone(time, table[reference], freq, start, stop, period)
     if ref <= 0 or out <= 0:
         raise FitError(f"no tone in {output} or {reference} between {start:g} and {stop:g} s")
@@ -120,6 +126,8 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, required=True)
     parser.add_argument("--period", type=float, default=25e-6, help="chopper period to average over")
     parser.add_argument("--gain", type=parse_gain, action="append", required=True)
+    parser.add_argument("--bare", action="append", default=[], metavar="NAME",
+                        help="fit this gain's output with sine and cosine alone (a difference of two runs)")
     parser.add_argument("--worst", help="name of the worst |gain - target| over the gains with a target")
     parser.add_argument("--difference", nargs=3, metavar=("NAME", "A", "B"),
                         help="print NAME = A - B of two gains")
@@ -134,8 +142,12 @@ def main(argv=None):
         tables = [read_table(path) for path in files]
         gains = {}
         errors = []
+        unknown = set(args.bare) - {gain[0] for gain in args.gain}
+        if unknown:
+            raise FitError(f"--bare names no gain: {', '.join(sorted(unknown))}")
         for name, start, stop, output, reference, target in args.gain:
-            gains[name] = gain_db(tables, args.freq, start, stop, output, reference, args.period)
+            gains[name] = gain_db(tables, args.freq, start, stop, output, reference, args.period,
+                                  bare=name in args.bare)
             if target is not None:
                 errors.append(abs(gains[name] - target))
         if args.worst and not errors:

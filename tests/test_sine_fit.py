@@ -174,3 +174,42 @@ def test_time_running_backwards_fails(tmp_path):
     data.write_text("\n".join(lines) + "\n")
     result = run("--data", str(data), "--freq", "200", "--gain", "high:0.5e-3:2.5e-3:vo:vi")
     assert result.returncode != 0 and "backwards" in result.stderr
+
+
+def difference_case(path, gain=3e-4):
+    """A common-mode reference with its DC level, and an output that is a bare tone."""
+    time = uneven_time(2.5e-3)
+    vc = 0.6 + 50e-3 * np.sin(2 * math.pi * 200 * time)
+    vo = -gain * 50e-3 * np.sin(2 * math.pi * 200 * time + 0.2)
+    write_table(path, time, {"vo_cm": vo, "vc": vc})
+
+
+def test_bare_fit_known_gain(tmp_path):
+    data = tmp_path / "wave.txt"
+    difference_case(data)
+    result = run("--data", str(data), "--freq", "200", "--gain", "cm:0.5e-3:2.5e-3:vo_cm:vc", "--bare", "cm")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["cm"] == pytest.approx(20 * math.log10(3e-4), abs=0.05)
+
+    doubled = tmp_path / "doubled.txt"
+    difference_case(doubled, gain=6e-4)
+    result = run("--data", str(doubled), "--freq", "200", "--gain", "cm:0.5e-3:2.5e-3:vo_cm:vc", "--bare", "cm")
+    assert figures(result.stdout)["cm"] == pytest.approx(20 * math.log10(6e-4), abs=0.05)
+
+
+def test_bare_fit_keeps_offset_on_the_reference(tmp_path):
+    data = tmp_path / "wave.txt"
+    difference_case(data)
+    table = sine_fit.read_table(data)
+    bare = sine_fit.gain_db([table], 200, 0.5e-3, 2.5e-3, "vo_cm", "vc", bare=True)
+    swapped = sine_fit.gain_db([table], 200, 0.5e-3, 2.5e-3, "vc", "vo_cm")
+    assert bare == pytest.approx(20 * math.log10(3e-4), abs=0.05)
+    assert swapped == pytest.approx(-20 * math.log10(3e-4), abs=0.5)
+
+
+def test_bare_names_an_unknown_gain(tmp_path):
+    data = tmp_path / "wave.txt"
+    difference_case(data)
+    result = run("--data", str(data), "--freq", "200", "--gain", "cm:0.5e-3:2.5e-3:vo_cm:vc", "--bare", "dm")
+    assert result.returncode != 0
+    assert "--bare names no gain" in result.stderr
