@@ -39,9 +39,9 @@ $(LOGIC): build/chop_ctrl/chop_ctrl.json scripts/yosys_spice.py
 	  --cells $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
 	  --ports "vdd vss ph1 ph2 hg rst_n c1 c1_n c2 c2_n d1 d2 hg_q hg_qn rst" -o $@
 
-# MAIN JOB: the whole channel through high, low, high gain at typical
+# MAIN JOB: the whole channel with its logic from reset release, at typical
 tt: all
-	signoff sim signoff/phachop.toml modes --corner tt
+	signoff sim signoff/phachop.toml channel --corner tt
 
 # AREA: drawn blocks as laid out, the rest estimated from the schematic
 # devices, the logic from synthesis

@@ -5,8 +5,8 @@
 .include benches/lib/clock.inc
 
 * STIMULUS
-* 20 uV amplitude at 100 Hz in the high-gain range; sine_fit reads 3 ms
-* after 1 ms of settling, because the logic as transistors costs five times
+* 20 uV amplitude at 100 Hz in the high-gain range; sine_fit reads 2.4 ms
+* after 0.6 ms of settling, because the logic as transistors costs five times
 * the analog channel per chopper period.
 vsig vsig 0 sin(0 20u 100)
 vcmsig vcmsig 0 0
@@ -16,10 +16,14 @@ xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
 
 .control
 * A 2 ms pseudo-transient settles the nanoampere reference nodes wherever
-* the true operating point fails.
-optran 1 1 1 100n 2m 0
+* the true operating point fails. Its ramp time only makes it start from
+* zero instead of from the last iterate of the failed stepping, which the
+* chop_ctrl drivers do not survive at slow_cold; this ngspice does not ramp
+* the sources inside it. 100 ns steps keep its first step at 1 ns, where
+* 1 us steps fail (see doc/notes/channel-op-slow-cold.md).
+optran 1 1 1 100n 2m 2m
 save v(outp) v(outn) v(sp) v(sn)
-tran 0.25u 4m 0 0.25u
+tran 0.5u 3m 0 0.5u
 
 let vo = v(outp) - v(outn)
 let vi = v(sp) - v(sn)

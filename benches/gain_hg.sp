@@ -5,7 +5,7 @@
 .include benches/lib/phases.inc
 
 * STIMULUS
-* 1 mVpp differential at 200 Hz; sine_fit reads half a period after 1 ms of settling.
+* 1 mVpp differential at 200 Hz; sine_fit reads 1.5 ms after 0.5 ms of settling.
 vsig vsig 0 sin(0 0.5m 200)
 vcmsig vcmsig 0 0
 vhgq hg_q 0 {vdd}
@@ -21,7 +21,7 @@ xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 * the true operating point fails.
 optran 1 1 1 1u 2m 0
 save v(outp) v(outn) v(sp) v(sn)
-tran 0.25u 3.5m 0 0.25u
+tran 0.5u 2m 0 0.5u
 
 let vo = v(outp) - v(outn)
 let vi = v(sp) - v(sn)

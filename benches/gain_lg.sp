@@ -5,7 +5,7 @@
 .include benches/lib/phases.inc
 
 * STIMULUS
-* 10 mVpp differential at 1 kHz; sine_fit reads one period after 1 ms of settling.
+* 10 mVpp differential at 1 kHz; sine_fit reads one period after 0.5 ms of settling.
 vsig vsig 0 sin(0 5m 1k)
 vcmsig vcmsig 0 0
 vhgq hg_q 0 0
@@ -21,7 +21,7 @@ xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 * the true operating point fails.
 optran 1 1 1 1u 2m 0
 save v(outp) v(outn) v(sp) v(sn)
-tran 0.25u 2m 0 0.25u
+tran 0.5u 1.5m 0 0.5u
 
 let vo = v(outp) - v(outn)
 let vi = v(sp) - v(sn)

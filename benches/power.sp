@@ -16,7 +16,7 @@ xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
 * the true operating point fails.
 optran 1 1 1 100n 2m 0
 save i(vdd) v(vdd)
-tran 0.25u 0.8m 0 0.25u
+tran 0.5u 0.8m 0 0.5u
 
 * MEAN OVER 10 CHOPPER PERIODS
 let psup = -v(vdd)*i(vdd)

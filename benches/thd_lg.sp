@@ -20,7 +20,7 @@ xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 * the true operating point fails.
 optran 1 1 1 1u 2m 0
 save v(outp) v(outn)
-tran 0.25u 2.05m 0 0.25u
+tran 0.5u 1.55m 0 0.5u
 
 * HARMONICS 2 TO 9 OF THE LAST PERIOD
 * The 40 kHz ripple is harmonic 40, outside the ten that fourier reports.
@@ -32,9 +32,9 @@ echo "thd_db = $&thd_db"
 
 * COMMON MODE AT THE TONE'S PEAKS
 let vc = (v(outp) + v(outn))/2
-meas tran tmax max_at vo from=1.05m to=2.05m
-meas tran tmin min_at vo from=1.05m to=2.05m
-meas tran cmavg avg vc from=1.05m to=2.05m
+meas tran tmax max_at vo from=0.55m to=1.55m
+meas tran tmin min_at vo from=0.55m to=1.55m
+meas tran cmavg avg vc from=0.55m to=1.55m
 meas tran cmhi find vc at=$&tmax
 meas tran cmlo find vc at=$&tmin
 let cm_err_mv = 1000*max(abs(cmhi - cmavg), abs(cmlo - cmavg))

@@ -94,7 +94,7 @@ The THD bench also prints the output common-mode error at the tone's peaks (3.1 
 
 The project needs `signoff`, the sign-off tool installed on the machine. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. `signoff/phachop.toml` includes the locked rows of the specification (`signoff/phachop.limits.toml`, never edited) and adds the benches, the design-review rows and the planted circuit faults. `signoff/chopper.toml`, `signoff/cap_array.toml` and `signoff/ota.toml` check each drawn block alone (DRC, LVS, extraction and one row at every corner); the chopper's carries a planted layout fault.
 
-The main job, the whole channel with its logic through a high, low, high gain sequence at the typical corner:
+The main job, the whole channel with its logic amplifying a 100 Hz tone from reset release, at the typical corner:
 
     make tt
 
