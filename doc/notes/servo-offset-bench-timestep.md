@@ -26,7 +26,7 @@ With the chopper, the capacitor array and the OTA simulated from their extracted
 
 
 ## Bench aids that followed the outputs
-The search run at fast_hot, vos = +0.3 V, stopped at 0.188 ms at node opp once the benches moved to tmax 0.5 µs. opp is the output of the bench's B-source copy that closes the OTA's DC loop for the operating point (benches/lib/oploop_core.inc). Its switch is open from 1.5 ns, but the copy kept following outn through every chopper edge. On copies of that run (build/cpu/servo_p): tmax 0.25 µs and itl4 = 40 both stopped at the same edge; the copies multiplied by a control that falls to zero after the switches open ran through (shift 0.027 dB, step 8.3 mV, margin 116 mV). The copies now fall to zero 2 ns after their switches open. With that, tt and fast_hot run at both signs, and slow_cold at +0.3 V.
+The search run at fast_hot, vos = +0.3 V, stopped at 0.188 ms at node opp once the benches moved to tmax 0.5 µs. opp is the output of the bench's B-source copy that closes the OTA's DC loop for the operating point (benches/lib/oploop_core.inc). Its switch is open from 1.5 ns, but the copy kept following outn through every chopper edge. On copies of that run (build/cpu/servo_p): tmax 0.25 µs and itl4 = 40 both stopped at the same edge; the copies multiplied by a control that falls to zero after the switches open ran through (shift 0.027 dB, step 8.3 mV, margin 116 mV). The copies now fall to zero 2 ns after their switches open. With that, tt and fast_hot run at both signs, and slow_cold at +0.3 V. Holding the servo outputs hpset apart from each other instead of each at its level around vmid, as the held benches tie them, stopped the same fast_hot search at 5.6 µs (node spr, build/cpu/t2_svfh), so the transient benches keep the two holds.
 
 ## Slow_cold at −0.3 V
 The measured run at slow_cold, vos = −0.3 V, still stops at 2.0126 ms, on a c2 rise, node xdut.vcm_in, when it runs for 2.5 ms (build/cpu/sv_sc_m). A copy of that deck that also saved the input nodes shows what every edge does there: the electrode-side nodes inp and inn swing by half a volt, vip rises to 0.52 V and vin falls to −0.25 V for about 100 ns, so the junctions of the hv pseudo-resistors at vin conduct. The servo's charge arrives through CH_hp from Cres in nanoseconds, the electrode's through 10 kΩ and Cin in about 100 ns.
