@@ -139,3 +139,28 @@ C {lab_pin.sym} 1060 -260 0 0 {name=l78 sig_type=std_logic lab=sy}
 C {lab_pin.sym} 1100 -230 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 -260 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {injector: low VT to start the core at slow_cold, long L to hold its leakage under 1 nA at fast_hot} 1120 -220 0 0 0.2 0.2 {}
+C {capa.sym} 0 1300 0 0 {name=Cwire_ib_ota value=20f m=1}
+C {lab_pin.sym} 0 1270 0 0 {name=l81 sig_type=std_logic lab=ib_ota}
+C {lab_pin.sym} 0 1330 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {wire load estimate, dropped once drawn} 40 1340 0 0 0.2 0.2 {}
+T {about 200 um of Metal2 at 0.1 fF/um, to the OTA's tail reference diode} 40 1370 0 0 0.2 0.2 {}
+C {capa.sym} 360 1300 0 0 {name=Cwire_ib_cmfb value=25f m=1}
+C {lab_pin.sym} 360 1270 0 0 {name=l83 sig_type=std_logic lab=ib_cmfb}
+C {lab_pin.sym} 360 1330 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {wire load estimate, dropped once drawn} 400 1340 0 0 0.2 0.2 {}
+T {about 250 um of Metal2 at 0.1 fF/um, to the CMFB's reference diode} 400 1370 0 0 0.2 0.2 {}
+C {capa.sym} 720 1300 0 0 {name=Cwire_ib_servo value=40f m=1}
+C {lab_pin.sym} 720 1270 0 0 {name=l85 sig_type=std_logic lab=ib_servo}
+C {lab_pin.sym} 720 1330 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {wire load estimate, dropped once drawn} 760 1340 0 0 0.2 0.2 {}
+T {about 400 um of Metal2 at 0.1 fF/um, into the servo's bias row} 760 1370 0 0 0.2 0.2 {}
+C {capa.sym} 0 1560 0 0 {name=Cwire_vcm_out value=100f m=1}
+C {lab_pin.sym} 0 1530 0 0 {name=l87 sig_type=std_logic lab=vcm_out}
+C {lab_pin.sym} 0 1590 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {wire load estimate, dropped once drawn} 40 1600 0 0 0.2 0.2 {}
+T {about 1 mm of Metal2 at 0.1 fF/um, trunk to the array's range switches, the CMFB, cap_out and the servo} 40 1630 0 0 0.2 0.2 {}
+C {capa.sym} 720 1560 0 0 {name=Cwire_vcm_in value=25f m=1}
+C {lab_pin.sym} 720 1530 0 0 {name=l89 sig_type=std_logic lab=vcm_in}
+C {lab_pin.sym} 720 1590 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {wire load estimate, dropped once drawn} 760 1600 0 0 0.2 0.2 {}
+T {about 250 um of Metal2 at 0.1 fF/um, to the OTA's pseudo-resistors} 760 1630 0 0 0.2 0.2 {}

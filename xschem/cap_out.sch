@@ -136,3 +136,13 @@ C {lab_pin.sym} 820 120 2 0 {name=l46 sig_type=std_logic lab=hgn}
 C {lab_pin.sym} 820 150 2 0 {name=l47 sig_type=std_logic lab=vdd}
 T {Series gate adds Cout_hg when hg = 1, shunt gate holds it at vcm_out when hg = 0} 100 -100 0 0 0.25 0.25 {}
 T {L 0.3u, PMOS 2x NMOS: Ron about 13k worst at slow_cold over 0.25 to 0.85 V against 20k} 100 -70 0 0 0.25 0.25 {}
+C {capa.sym} 100 400 0 0 {name=Cwire_hg value=30f m=1}
+C {lab_pin.sym} 100 370 0 0 {name=l48 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 100 430 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {wire load estimate, dropped once drawn} 140 440 0 0 0.2 0.2 {}
+T {about 300 um of Metal2 at 0.1 fF/um, across both halves to the four gates it drives} 140 470 0 0 0.2 0.2 {}
+C {capa.sym} 700 400 0 0 {name=Cwire_hg_n value=30f m=1}
+C {lab_pin.sym} 700 370 0 0 {name=l50 sig_type=std_logic lab=hg_n}
+C {lab_pin.sym} 700 430 0 0 {name=l51 sig_type=std_logic lab=vss}
+T {wire load estimate, dropped once drawn} 740 440 0 0 0.2 0.2 {}
+T {about 300 um of Metal2 at 0.1 fF/um, across both halves to the four gates it drives} 740 470 0 0 0.2 0.2 {}

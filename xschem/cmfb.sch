@@ -82,3 +82,9 @@ C {lab_pin.sym} 1180 400 0 0 {name=l53 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1220 430 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 400 0 1 {name=l55 sig_type=std_logic lab=vss}
 T {one twentieth of an OTA common-mode sink} 1290 380 0 0 0.2 0.2 {}
+T {WIRE LOADS} 400 520 0 0 0.4 0.4 {}
+C {capa.sym} 400 640 0 0 {name=Cwire_vcmfb value=15f m=1}
+C {lab_pin.sym} 400 610 0 0 {name=l56 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 400 670 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {wire load estimate, dropped once drawn} 440 680 0 0 0.2 0.2 {}
+T {about 150 um of Metal2 at 0.1 fF/um, to the gates of the OTA's common-mode sinks} 440 710 0 0 0.2 0.2 {}

@@ -482,10 +482,12 @@ C {capa.sym} 720 2860 0 0 {name=Cwire_sump value=20f m=1}
 C {lab_pin.sym} 720 2830 0 0 {name=l341 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 720 2890 0 0 {name=l342 sig_type=std_logic lab=vss}
 T {wire load estimate, dropped once drawn} 760 2900 0 0 0.2 0.2 {}
+T {about 200 um of Metal2 at 0.1 fF/um, C_int top plates to the M1P gate and the T-switch} 760 2930 0 0 0.2 0.2 {}
 C {capa.sym} 1080 2860 0 0 {name=Cwire_sumn value=20f m=1}
 C {lab_pin.sym} 1080 2830 0 0 {name=l343 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1080 2890 0 0 {name=l344 sig_type=std_logic lab=vss}
 T {wire load estimate, dropped once drawn} 1120 2900 0 0 0.2 0.2 {}
+T {about 200 um of Metal2 at 0.1 fF/um, C_int top plates to the M1N gate and the T-switch} 1120 2930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2860 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 2890 0 0 {name=l345 sig_type=std_logic lab=rstn}
 C {lab_pin.sym} 1420 2860 0 0 {name=l346 sig_type=std_logic lab=rst}
@@ -525,3 +527,13 @@ C {lab_pin.sym} 740 3090 0 0 {name=l369 sig_type=std_logic lab=hpp}
 C {lab_pin.sym} 700 3120 0 0 {name=l370 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 740 3150 0 0 {name=l371 sig_type=std_logic lab=hpn}
 C {lab_pin.sym} 740 3120 0 0 {name=l372 sig_type=std_logic lab=vss}
+C {capa.sym} 1080 3120 0 0 {name=Cwire_xa value=40f m=1}
+C {lab_pin.sym} 1080 3090 0 0 {name=l373 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 1080 3150 0 0 {name=l374 sig_type=std_logic lab=vss}
+T {wire load estimate, dropped once drawn} 1120 3160 0 0 0.2 0.2 {}
+T {about 400 um of Metal2 at 0.1 fF/um, drain straps of M1P and M2xa and the run to RZA and the output gates} 1120 3190 0 0 0.2 0.2 {}
+C {capa.sym} 1440 3120 0 0 {name=Cwire_xb value=40f m=1}
+C {lab_pin.sym} 1440 3090 0 0 {name=l375 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1440 3150 0 0 {name=l376 sig_type=std_logic lab=vss}
+T {wire load estimate, dropped once drawn} 1480 3160 0 0 0.2 0.2 {}
+T {about 400 um of Metal2 at 0.1 fF/um, drain straps of M1N and M2xb and the run to RZB and the output gates} 1480 3190 0 0 0.2 0.2 {}

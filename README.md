@@ -37,7 +37,7 @@ The closed-loop gain is Cin/Cfb, and the OTA's gm against Cout sets the bandwidt
 
 ## Layout
 
-The core is drawn: the three choppers, the capacitor array and the OTA with its demodulator, each by one short Magic script in `layout/` that uses the kit's device generators and places, matches and wires by hand. `make layout` writes their GDS into `build/layout`. Each is DRC clean in the kit's KLayout deck, matches its schematic in Netgen and is extracted with capacitance only, and each has its own configuration with one row on the block alone. Every channel bench simulates the three drawn blocks from their extracted netlists; the CMFB, servo, cap_out and bias blocks are simulated from their schematics, the servo with estimated loads on its two sensitive nodes and the others with their devices only.
+The core is drawn: the three choppers, the capacitor array and the OTA with its demodulator, each by one short Magic script in `layout/` that uses the kit's device generators and places, matches and wires by hand. `make layout` writes their GDS into `build/layout`. Each is DRC clean in the kit's KLayout deck, matches its schematic in Netgen and is extracted with capacitance only, and each has its own configuration with one row on the block alone. Every channel bench simulates the three drawn blocks from their extracted netlists; the CMFB, servo, cap_out and bias blocks are simulated from their schematics, with junction areas and an estimated wire load on each long or high-impedance net (0.1 fF per µm of Metal2 over the route it stands for, `doc/notes/wire-loads-operating-point.md`).
 
 | block | script | size | matching | own configuration and row |
 |---|---|---|---|---|
