@@ -1,5 +1,5 @@
 # CROSSINGS OF THE RANGES
-# Run by hand, outside CI, before the corners count as closed. The record
+# Run from the command line, outside CI, before the corners count as closed. The record
 # is doc/crossings.md, committed with its failures.
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT

@@ -186,7 +186,7 @@ def build(config_path, runs, corner_names, started):
         f"with `make -f crossings/crossings.mk crossings` started {started}. "
         f"The benches were {', '.join(benches)}, through `signoff sim crossings/crossings.toml` "
         f"at each corner below on two cores. {netlist} "
-        f"This is a record kept by hand outside CI, and it is no sign-off.",
+        f"This record is made outside CI by a make target, and it is no sign-off.",
         "",
         "## Corners",
         "",

@@ -115,7 +115,10 @@ covers it. Benches are named as in ``signoff/phachop.toml``.
      - Chp 40 Cu, f_HP near 0.25 Hz (wider replica diodes for the
        pseudo-resistor gates), C_int 100 pF a side in MIM only. The servo's
        share is the project's own row servo_noise, at most 0.45 µVrms at
-       every corner.
+       every corner. It reads 0.462 µVrms at tt and 0.573 at fast_hot on the
+       drawn core and is recorded as out of reach after three attempts
+       (doc/notes/servo-third-cut.md): the integrating conductance and the
+       input pair's flicker hold 0.45 µVrms at fast_hot between them.
      - ``ac_hg`` (noise_servo_uvrms) at every corner, row servo_noise;
        ``model`` (not built yet)
    * - R10
@@ -138,10 +141,13 @@ covers it. Benches are named as in ``signoff/phachop.toml``.
        unloaded copy) and never connects to the DUT's reference nodes. The
        servo outputs are tied to each other at DC, so the servo's own
        common-mode loop sets their level, and the held benches find their
-       operating point in two passes: a pseudo-transient with the DC loops
-       also closed through resistors, then Newton seeded from it with the
-       resistors out (doc/notes/held-op-slow-cold.md).
-     - ``ac_hg``, ``ac_lg``, ``stability`` at slow_cold
+       operating point in two passes: a pseudo-transient and a 20 s
+       transient with the DC loops also closed through resistors and nothing
+       held, then Newton seeded from its end on all 113 named nodes with the
+       resistors out (doc/notes/held-op-slow-cold.md). This converges on the
+       drawn core at the three corners and the five crossings.
+     - ``ac_hg``, ``ac_lg``, ``stability`` at slow_cold; the crossings run
+       (doc/crossings.md)
    * - R12
      - thd_lg was −44 dB at slow_cold, because the servo's output common mode
        settled late, inside the THD window, and coupled through Chp into the
@@ -156,8 +162,12 @@ covers it. Benches are named as in ``signoff/phachop.toml``.
        limit needed, so it injected more charge than it had to.
      - high
      - Each sample finds its own servo start in two short seeded runs before
-       the measured one. CH_in is NMOS 3 µm and PMOS 6 µm at L 0.3 µm, sized
-       to its 5 kΩ limit at slow_cold.
+       the measured ones. The common-mode gain is the difference of two runs
+       from that start, with and without the common-mode tone, because a fit
+       over part of a tone period took the start's settling for tone and
+       moved the figure by tens of dB with its window
+       (doc/notes/cmrr-common-mode-fit.md). CH_in is NMOS 3 µm and PMOS 6 µm
+       at L 0.3 µm, sized to its 5 kΩ limit at slow_cold.
      - ``cmrr_hg``, 10 samples; ``chopper``; the offset origin in
        doc/notes/cmrr-sample-offset.md
    * - R14

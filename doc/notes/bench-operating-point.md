@@ -10,4 +10,4 @@ The pseudo-transient fallback itself runs for only 10 us by default. At slow_col
 ## Fix
 - Transient benches close the DC loops with bench-only switches (1 kOhm) that open 1 ns into the run (`benches/lib/oploop_core.inc`, `oploop_channel.inc`), and lengthen the pseudo-transient to 2 ms (`optran 1 1 1 1u 2m 0`), so the reference nodes have settled where the true operating point fails.
 - The .ac, .noise and stability benches keep 1e18 H inductors (`dcloop_core.inc`, `servo_dc.inc`), which are exact shorts at DC and open above a millihertz.
-- Still open: the held-chopper benches at slow_cold, and the low-gain stability run at fast_hot, measure nothing. They stand in signoff/pending.
+- The held-chopper benches at slow_cold, and the low-gain stability run at fast_hot, measured nothing until their start became two passes, a first that settles the circuit's own operating point and a second that seeds Newton with it (held-op-slow-cold.md).
