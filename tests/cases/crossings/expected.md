@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-We ran each block's shortest bench once at the crossings of the specification's ranges, with `make -f crossings/crossings.mk crossings` started 2025-01-01 00:00 UTC. The benches were servo_leak, stability, startup, through `signoff sim crossings/crossings.toml` at each corner below on two cores. Every block is simulated from its schematic. This is a record kept by hand outside CI, and it is no sign-off.
+We ran each block's shortest bench once at the crossings of the specification's ranges, with `make -f crossings/crossings.mk crossings` started 2025-01-01 00:00 UTC. The benches were servo_leak, stability, startup, through `signoff sim crossings/crossings.toml` at each corner below on two cores. Every block is simulated from its schematic. This record is made outside CI by a make target, and it is no sign-off.
 
 ## Corners
 
