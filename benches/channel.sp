@@ -16,11 +16,10 @@ xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
 
 .control
 * A 2 ms pseudo-transient settles the nanoampere reference nodes wherever
-* the true operating point fails. Its ramp time only makes it start from
-* zero instead of from the last iterate of the failed stepping, which the
-* chop_ctrl drivers do not survive at slow_cold; this ngspice does not ramp
-* the sources inside it. 100 ns steps keep its first step at 1 ns, where
-* 1 us steps fail (see doc/notes/channel-op-slow-cold.md).
+* the true operating point fails. Its ramp time ramps nothing in ngspice but
+* starts it from zero, not from the failed stepping's last iterate, and the
+* 100 ns step keeps its first step at 1 ns (Channel bench: no operating
+* point at slow_cold).
 optran 1 1 1 100n 2m 2m
 save v(outp) v(outn) v(sp) v(sn)
 tran 0.5u 3m 0 0.5u

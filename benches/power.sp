@@ -13,8 +13,11 @@ xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
 
 .control
 * A 2 ms pseudo-transient settles the nanoampere reference nodes wherever
-* the true operating point fails.
-optran 1 1 1 100n 2m 0
+* the true operating point fails. Its ramp time ramps nothing in ngspice but
+* starts it from zero, not from the failed stepping's last iterate, and the
+* 100 ns step keeps its first step at 1 ns (Channel bench: no operating
+* point at slow_cold).
+optran 1 1 1 100n 2m 2m
 save i(vdd) v(vdd)
 tran 0.5u 0.8m 0 0.5u
 

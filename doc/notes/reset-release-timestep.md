@@ -9,7 +9,7 @@ With the chopper simulated from its extracted layout (Magic, capacitance only), 
 The same benches ran with the schematic chopper (`signoff sim ... --schematic`: power hg=0 17.8 µW). Taken one at a time on a copy of the power deck (runs to 50.2 µs): removing the extracted wire capacitors on the clock nets did not help; setting the chopper's devices back to pre_layout=1 did; so did gmin = 1e-12 (not usable: it is a 1 TΩ shunt on every junction, beside the servo's pseudo-resistors) and method=trap; reltol = 1e-4, KLU, pivrel = 1e-2 and abstol = 1e-13 broke the operating point instead. Releasing rst_n at 40 µs, 10 µs ahead of the ph1 rise, ran through the same edge.
 
 ## Cause
-rst_n is both the data path and the asynchronous reset of the first synchroniser flop. Released 40 ns before the ph1 rise, the flop leaves reset while its master latch is still resolving, and the Newton iteration at that edge sits on the edge of convergence; a change of a few femtofarads on the clock nets (the extracted chopper) tips it over. The startup ramp fails the same way with a 0.1 µs first step.
+rst_n is both the data path and the asynchronous reset of the first synchroniser flop. Released 40 ns before the ph1 rise, the flop leaves reset while its master latch is still resolving, and the Newton iteration at that edge sits on the edge of convergence; a change of a few femtofarads on the clock nets (the extracted chopper) tips it over. The startup ramp fails the same way with a 0.1 µs first step, and so does the first step of a pseudo-transient started from zero, which is a supply step onto the logic (Channel bench: no operating point at slow_cold). That note also has the fast_hot channel run stopping at the ph1 fall at 62.45 µs, where the second synchroniser flop's master latch first changes state, when the bench's start changed in a way that left the circuit as it was.
 
 ## Fix
 - benches/lib/clock.inc releases rst_n at 40 µs, mid-phase, so the synchroniser sees a settled input at the 50.05 µs edge; the channel is reset-released on ph1 edges as before.

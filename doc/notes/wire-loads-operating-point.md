@@ -64,4 +64,4 @@ A 1 us instead of 100 ns step for the channel benches' pseudo-transient did not 
 ## Fix
 The loads stay, because the specification asks for them on every schematic, and removing or shrinking one to regain convergence would hide the fragility rather than cure it.
 
-The benches are not changed yet. The aid for the channel benches with their logic (channel, power) should tie the servo outputs to each other in place of holding each at vmid, as the held benches do. With the benches of the present working tree, where the held start has been reworked and modes runs the core without its logic, stability at fast_hot converges with the loads (build/wire/now_st_fh: 90.493, 88.253 and 90.082 degrees in high gain) and so does modes at tt (build/wire/gen_now_before and gen_now_after: worst error 0.660 dB without the loads and 0.6595 dB with them). Power with hg = 1 at tt still fails there (build/wire/now_pw_tt), because its aid is unchanged. Channel at tt shares that aid and was not rerun on the working tree.
+The aid of the channel benches with their logic (channel, power, benches/lib/oploop_channel.inc) now ties the servo outputs to each other in place of holding each at vmid, as the held benches do (Channel bench: no operating point at slow_cold). With the benches of the present working tree, where the held start has been reworked and modes runs the core without its logic, stability at fast_hot converges with the loads (build/wire/now_st_fh: 90.493, 88.253 and 90.082 degrees in high gain) and so does modes at tt (build/wire/gen_now_before and gen_now_after: worst error 0.660 dB without the loads and 0.6595 dB with them). Power with hg = 1 at tt still fails there (build/wire/now_pw_tt), because its aid is unchanged. Channel at tt shares that aid and was not rerun on the working tree.
