@@ -88,7 +88,7 @@ Every figure below is from the sign-off run of a clean-clone CI run (`bash .ci/r
 | cap_array_ratio_hg (array alone) | ±1.2 % | −0.26 % | `signoff/cap_array.toml`, fast_hot | met |
 | ota_noise_40k (OTA alone) | ≤ 35 nV/√Hz | 24.6 nV/√Hz | `signoff/ota.toml`, fast_hot | met |
 
-The THD bench also prints the output common-mode error at the tone's peaks (3.1 mV at fast_hot). The held-chopper benches find their operating point in two passes (`benches/lib/held_start.inc`, doc/notes/held-op-slow-cold.md), which still fails at slow_cold in high gain with the drawn core. Every open row stands in `signoff/pending` with its reason. The crossings of the ranges (`make crossings`, outside CI) are recorded in `doc/crossings.md`.
+The THD bench also prints the output common-mode error at the tone's peaks (3.1 mV at fast_hot). The held-chopper benches find their operating point in two passes (`benches/lib/held_start.inc`, doc/notes/held-op-slow-cold.md): a pseudo-transient and a 20 s transient with the DC loops also closed by resistors settle the circuit's own point, and Newton then starts from it on every named node with the resistors out. signoff notes that these runs converged by the transient fallback, which is the first pass; the measured analyses start from Newton. Every open row stands in `signoff/pending` with its reason. The crossings of the ranges (`make crossings`, outside CI) are recorded in `doc/crossings.md`.
 
 ## Sign-off
 
