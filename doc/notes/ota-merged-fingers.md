@@ -10,3 +10,5 @@ Not a fault in the merge. On the power deck (tt, hg = 1), merging every device b
 
 ## Fix
 None yet. The channel benches simulate Magic's unmerged extraction again, and the sign-off's CPU time stays in signoff/pending. A start that does not depend on luck, as the held benches' two-pass start tries to be (held-op-slow-cold.md), would let the merged netlist back in.
+
+The held benches now reach their own operating point by Newton from a settled first pass (held-op-slow-cold.md), and the channel and power benches start their pseudo-transient from zero where the stepping fails (channel-op-slow-cold.md). The merged netlist has not been tried again with these starts; the transient benches of the core (gain, THD, CMRR, servo, modes) still depend on gmin stepping or a pseudo-transient from the stepping's last iterate.
