@@ -199,14 +199,16 @@ covers it. Benches are named as in ``signoff/phachop.toml``.
        longest runs passed signoff's 30-minute time-out.
      - high
      - Shorter windows (a least-squares tone fit that also takes out the
-       output's offset and drift, ``scripts/sine_fit.py``), one-pass servo
-       searches, the logic's transistors only in the channel, modes, power
-       and start-up benches, and the longest benches first in the
-       configuration. The power bench averages 10 chopper periods after
-       0.55 ms. The drawn OTA's one instance a finger doubles the channel
-       benches' run time; merging the fingers back halved it but lost
-       operating points (doc/notes/ota-merged-fingers.md), so the budget is
-       not met yet and stands in signoff/pending.
+       output's offset and drift, ``scripts/sine_fit.py``, over 1 to 2.4 ms),
+       tmax 0.5 µs, the logic's transistors only in the channel, power and
+       start-up benches whose rows need them, and the longest benches first
+       in the configuration. In the clean-clone CI run of f824bbf the longest
+       run took 483 s, CI 22.7 minutes on 8 cores, and the benches' runs 125
+       CPU-minutes (136 with the faults), against 197 before. The drawn
+       OTA's one instance a finger doubles the channel benches' time, and
+       merging the fingers lost operating points
+       (doc/notes/ota-merged-fingers.md), so the budget of about 100
+       CPU-minutes is not met yet and stands in signoff/pending.
      - ``.ci/run``'s printed wall times; the README's simulation time
    * - R18
      - The servo's MIM units were 129 and 115.5 µm square, over the kit's

@@ -55,40 +55,40 @@ The notes `doc/notes/layout-chopper.md`, `layout-cap-array.md` and `layout-ota.m
 
 ## Results
 
-Every figure below is from the sign-off run of a clean-clone CI run (`bash .ci/run` with an empty HOME, 2,457 s on 8 cores, SIGNOFF OPEN) on this machine; a run that stopped gives no figure, and its row says so. The chopper, the capacitor array and the OTA are simulated from their extracted layouts (capacitance only) in every bench, so every figure is on the extracted core with the CMFB, servo, cap_out, bias and logic from their schematics; signoff calls such a run "schematic" because the top level is a netlist. Each row names its bench, a deck in `benches/`, and the corner of its worst value. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). The noise is the specification's estimate: a .noise run with the choppers held in phase 1, devices ahead of the demodulator taken at 40 kHz with the π²/8 fold-back and the rest integrated over the band, source resistors noiseless. Gains are least-squares tone fits (`scripts/sine_fit.py`) over windows of 1.5 to 3 ms, with the output's offset and linear drift fitted alongside the tone.
+Every figure below is from the sign-off run of the clean-clone CI run of f824bbf (`bash .ci/run` with an empty HOME, 1,362 s on 8 cores, SIGNOFF OPEN) on this machine; a run that stopped gives no figure, and its row says so. The chopper, the capacitor array and the OTA are simulated from their extracted layouts (capacitance only) in every bench, so every figure is on the extracted core with the CMFB, servo, cap_out, bias and logic from their schematics and estimated wire loads; signoff calls such a run "schematic" because the top level is a netlist. Each row names its bench, a deck in `benches/`, and the corner of its worst value. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). The noise is the specification's estimate: a .noise run with the choppers held in phase 1, devices ahead of the demodulator taken at 40 kHz with the π²/8 fold-back and the rest integrated over the band, source resistors noiseless. Gains are least-squares tone fits (`scripts/sine_fit.py`) over windows of 1 to 2.4 ms, with the output's offset and linear drift fitted alongside the tone. The CMRR's common-mode gain is fitted to the difference of two runs from the same start, with and without the common-mode tone, which holds no offset or drift (`doc/notes/cmrr-common-mode-fit.md`).
 
 | row | limit | worst figure | bench, corner | status |
 |---|---|---|---|---|
-| gain_hg | 39 to 41 dB | 39.23 dB | gain_hg, slow_cold | met |
+| gain_hg | 39 to 41 dB | 39.22 dB | gain_hg, slow_cold | met |
 | gain_lg | 25 to 27 dB | 25.43 dB | gain_lg, slow_cold | met |
-| bw_hg | ≥ 500 Hz | 1,749 Hz | ac_hg, tt | open: no operating point at slow_cold |
+| bw_hg | ≥ 500 Hz | 1,454 Hz | ac_hg, slow_cold | met |
 | bw_lg | ≥ 7.5 kHz | 15.9 kHz | ac_lg, slow_cold | met |
-| noise_hg | ≤ 1.0 µVrms | 0.866 µVrms (0.745 at tt) | ac_hg, fast_hot | open: no operating point at slow_cold |
+| noise_hg | ≤ 1.0 µVrms | 0.866 µVrms (0.745 at tt, 0.736 at slow_cold) | ac_hg, fast_hot | met |
 | noise_lg (stretch) | ≤ 5 µVrms | 3.88 µVrms | ac_lg, fast_hot | printed only |
-| thd_lg | ≤ −60 dB | −77.5 dB | thd_lg, slow_cold | met |
-| cmrr_hg | ≥ 80 dB | 93.2 dB (10 samples, 93.2 to 100.4) | cmrr_hg, tt sample 2 | met |
-| servo_offset | ≤ 1 dB | 0.15 dB | servo_hg, fast_hot | open: tt vos +0.3 and slow_cold runs stop |
+| thd_lg | ≤ −60 dB | −78.1 dB | thd_lg, slow_cold | met |
+| cmrr_hg | ≥ 80 dB | 106.5 dB (10 samples, 106.5 to 115.2) | cmrr_hg, tt sample 7 | met |
+| servo_offset | ≤ 1 dB | 0.69 dB | servo_hg, slow_cold vos −0.3 | open: the tt and fast_hot runs at vos +0.3 stop |
 | power | ≤ 20 µW | 17.9 µW | power, tt | met |
-| function | 39 to 41 dB | 39.40 dB (39.45 at fast_hot) | channel, tt | open: no operating point at slow_cold |
-| function_tt | ≤ 1 dB | 0.67 dB | modes, tt | met |
-| loop_pm | ≥ 60° | 90.4° | stability, tt high gain | open: no operating point at slow_cold high gain |
-| cmfb_pm | ≥ 45° | 85.3° | stability, fast_hot low gain | open: as loop_pm |
-| servo_pm | ≥ 60° | 90.0° | stability, tt | open: as loop_pm |
+| function | 39 to 41 dB | 39.33 dB (39.38 at tt, 39.46 at fast_hot) | channel, slow_cold | met |
+| function_tt | ≤ 1 dB | 0.66 dB | modes, tt | met |
+| loop_pm | ≥ 60° | 90.4° | stability, tt high gain | met |
+| cmfb_pm | ≥ 45° | 85.2° | stability, fast_hot low gain | met |
+| servo_pm | ≥ 60° | 90.0° | stability, slow_cold high gain | met |
 | startup | ≥ 0.1 µA | 0.208 µA | startup, slow_cold | met |
 | dr_hg, model_noise | | | model | open: the model is not built yet |
 | logic_bench, logic_slack_slow, logic_slack_fast, logic_route | | | logic, flow | open: not built yet |
 | ron_in (design review) | ≤ 5 kΩ | 4.15 kΩ | chopper, slow_cold | met |
 | ron_fb (design review) | ≤ 20 kΩ | 4.15 kΩ | chopper, slow_cold | met |
 | servo_leak (design review) | ≤ 100 fA | 60.5 fA | servo_leak, fast_hot | met |
-| servo_noise (design review) | ≤ 0.45 µVrms | 0.573 µVrms (0.462 at tt) | ac_hg, fast_hot | open: missed |
-| servo_vg_step (design review) | ≤ 30 mV | 10.4 mV | servo_hg, tt vos −0.3 | open: the same stops as servo_offset |
-| servo_margin (design review) | ≥ 25 mV | 70.9 mV | servo_hg, tt vos −0.3 | open: the same stops as servo_offset; the stopped slow_cold runs printed 25.5 mV |
+| servo_noise (design review) | ≤ 0.45 µVrms | 0.573 µVrms (0.462 at tt, 0.438 at slow_cold) | ac_hg, fast_hot | open: out of reach after three attempts |
+| servo_vg_step (design review) | ≤ 30 mV | 12.4 mV | servo_hg, slow_cold vos +0.3 | open: the same stops as servo_offset |
+| servo_margin (design review) | ≥ 25 mV | 25.29 mV | servo_hg, slow_cold vos +0.3 | open: the same stops as servo_offset |
 | startup_held (design review) | ≥ 0.1 µA | 0.208 µA | startup_held, slow_cold | met |
 | chopper_ron_in (chopper alone) | ≤ 5 kΩ | 4.15 kΩ | `signoff/chopper.toml`, slow_cold | met |
 | cap_array_ratio_hg (array alone) | ±1.2 % | −0.26 % | `signoff/cap_array.toml`, fast_hot | met |
 | ota_noise_40k (OTA alone) | ≤ 35 nV/√Hz | 24.6 nV/√Hz | `signoff/ota.toml`, fast_hot | met |
 
-The THD bench also prints the output common-mode error at the tone's peaks (3.1 mV at fast_hot). The held-chopper benches find their operating point in two passes (`benches/lib/held_start.inc`, doc/notes/held-op-slow-cold.md): a pseudo-transient and a 20 s transient with the DC loops also closed by resistors settle the circuit's own point, and Newton then starts from it on every named node with the resistors out. signoff notes that these runs converged by the transient fallback, which is the first pass; the measured analyses start from Newton. Every open row stands in `signoff/pending` with its reason. The crossings of the ranges (`make crossings`, outside CI) are recorded in `doc/crossings.md`.
+The THD bench also prints the output common-mode error at the tone's peaks (3.0 mV at fast_hot). The held-chopper benches find their operating point in two passes (`benches/lib/held_start.inc`, doc/notes/held-op-slow-cold.md): a pseudo-transient and a 20 s transient with the DC loops also closed by resistors settle the circuit's own point, and Newton then starts from it on every named node with the resistors out. signoff notes that these runs converged by the transient fallback, which is the first pass; the measured analyses start from Newton. Every open row stands in `signoff/pending` with its reason. The crossings of the ranges (`make crossings`, outside CI) are recorded in `doc/crossings.md`.
 
 ## Sign-off
 
@@ -118,7 +118,7 @@ The tests, which build everything from source, run the scripts' tests and the wh
 
 ## Simulation time
 
-The transient benches run with tmax 0.25 µs and reltol 1e-3, over the shortest windows that a tone fit with offset and drift terms allows, and the configuration lists the longest benches first (modes, channel, servo_hg, cmrr_hg, power, then the short ones). With the drawn core the channel benches take about twice as long as with the schematics, because Magic's extraction of the OTA has one instance a finger (271 MOS against the schematic's 49). In the first clean-clone CI run with the drawn core the benches' runs took 197 CPU-minutes in all, measured from each run's deck to its log while up to eight shared the machine. The longest single runs were modes (874 s), the six servo_hg runs (610 to 724 s) and channel at fast_hot (552 s), so modes and servo_hg are over the 10 minutes that a run may take here. The whole CI run took 2,315 s of wall time on 8 cores, of which the phachop sign-off took 2,275 s. The logic's transistors are simulated only in the channel, modes, power and start-up benches (see `doc/notes/bench-logic-cost.md`). A merged OTA netlist halved the channel benches' times but lost operating points (`doc/notes/ota-merged-fingers.md`). The budget of about 100 CPU-minutes is not met and stands in `signoff/pending`.
+The transient benches run with tmax 0.5 µs and reltol 1e-3, over windows of 1 to 2.4 ms after 0.5 to 0.6 ms of settling, and the configuration lists the longest benches first (servo_hg, channel, modes, cmrr_hg, power, then the short ones). Only the channel, power and start-up benches simulate the logic's transistors, because their rows need them; modes runs the core on bench phases whose range edges fall where the logic's range flop moves (`doc/notes/bench-logic-cost.md`). In the clean-clone CI run of f824bbf the benches' runs took 125 CPU-minutes in all, and 136 with the faults' reruns, measured from each run's deck to its log while up to eight shared the machine; the first run with the drawn core took 197. The longest single runs were channel at slow_cold (483 s), the six servo_hg runs (175 to 449 s) and modes (295 s), so every run is under the 10 minutes that a run may take here. The ten cmrr_hg samples (2,417 s), servo_hg (2,198 s) and channel (1,195 s) take most of the time, and each is about twice what it would be with the schematic OTA, because Magic's extraction of the OTA has one instance a finger (271 MOS against the schematic's 49); a merged netlist halved the time but lost operating points (`doc/notes/ota-merged-fingers.md`). The whole CI run took 1,362 s of wall time and 138 CPU-minutes on 8 cores, of which the phachop sign-off took 1,325 s. The budget of about 100 CPU-minutes is not met and stands in `signoff/pending`.
 
 ## Area
 

@@ -40,5 +40,4 @@ The measured run at slow_cold, vos = −0.3 V, still stops at 2.0126 ms, on a c2
 The 2 ms window ends before the edge where the longer run stops, so the stop is not fixed: it is listed in signoff/pending. The series resistor matches the servo's charge to the electrode's (25 kΩ · Chp ≈ 10 kΩ · Cin), and with it the gain shift at slow_cold falls from 0.66 to 0.06 dB, so most of that shift is charge lost through the forward-biased junctions at vin. It also takes away the charge that those junctions lost, so the settled servo outputs move out to hp_v = 0.748 V and the margin falls under its 25 mV row. A servo with more swing at slow_cold is needed before the resistor can go in; its thermal noise would add about 0.11 µVrms at the input (8 nV/√Hz over 200 Hz).
 
 ## With the wire loads
-With estimated wire loads on the bias, CMFB, cap_out and servo schematics, fast_hot at vos = +0.3 V stops again in the measured run at 0.1876 ms, on the c2 rise where it stopped before the copies fell to zero, now at node xdut.vcm_in (build/cpu/w_sv_fh_p). tt at −0.3 V and slow_cold at both signs run (build/cpu/w_sv_tt_m, w_sv_sc_p, w_sv_sc_m: shifts 0.035, 0.476 and 0.687 dB, margins 70.7, 25.29 and 25.37 mV). On copies of the measured run alone: tmax 0.25 µs stopped at the same edge, and chgtol 1e-14 or abstol 1e-11 ran past it. chgtol 1e-14 in the deck then stopped the full bench at 87.6 µs at fast_hot and slow_cold and at 0.738 ms at tt (build/cpu/c_*), so it was not kept. The stop stays listed in signoff/pending.
-
+With estimated wire loads on the bias, CMFB, cap_out and servo schematics, fast_hot at vos = +0.3 V stops again in the measured run at 0.1876 ms, on the c2 rise where it stopped before the copies fell to zero, now at node xdut.vcm_in (build/cpu/w_sv_fh_p). tt at −0.3 V and slow_cold at both signs run (build/cpu/w_sv_tt_m, w_sv_sc_p, w_sv_sc_m: shifts 0.035, 0.476 and 0.687 dB, margins 70.7, 25.29 and 25.37 mV). On copies of the measured run alone: tmax 0.25 µs stopped at the same edge, and chgtol 1e-14 or abstol 1e-11 ran past it. chgtol 1e-14 in the deck then stopped the full bench at 87.6 µs at fast_hot and slow_cold and at 0.738 ms at tt (build/cpu/c_*), so it was not kept. The stop stays listed in signoff/pending. In the clean-clone CI run of f824bbf the tt run at +0.3 V stopped as well, in its search at 87.6 µs on a c2 rise (node xdut.vcm_in), so with the loads both +0.3 V runs at tt and fast_hot give no value.
