@@ -11,8 +11,8 @@
 .param tone_d = 0 tone_c = 0
 vsig vsig 0 sin(0 {tone_d*0.5m} 200)
 vcmsig vcmsig 0 sin(0 {tone_c*50m} 200)
-vhgq hg_q 0 {vdd}
-vhgqn hg_qn 0 0
+vhgq hg_q_drv 0 {vdd}
+vhgqn hg_qn_drv 0 0
 
 xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 + c1 c1_n c2 c2_n d1 d2 hg_q hg_qn rst channel_core
@@ -44,29 +44,33 @@ repeat 2
 end
 echo "hp_v = $hp"
 
-* DIFFERENTIAL TONE
+* RUNS
+* Three runs from the searched start: no tone, the differential tone, and
+* both tones. Each holds the same settling, so the second less the first is
+* the differential response alone, and the third less the second the
+* common-mode response alone, some 80 dB under it. sine_fit reads both bare
+* over 1 ms after 0.4 ms.
+tran 0.5u 1.4m 0 0.5u
+let vo = v(outp) - v(outn)
+linearize vo
+set quiet_plot = "$curplot"
+
 alterparam tone_d = 1
 reset
-tran 0.5u 2m 0 0.5u
+tran 0.5u 1.4m 0 0.5u
 let vo = v(outp) - v(outn)
 let vd = v(sp) - v(sn)
 linearize vo vd
 set diff_plot = "$curplot"
 
-* BOTH TONES
-* The common-mode output is some 80 dB under the differential one and
-* rides on the start's slow settling, which a tone fit over half a period
-* cannot tell from it. The same run without the common-mode tone holds
-* that settling and the differential tone, so the difference is the
-* common-mode response alone.
 alterparam tone_c = 1
 reset
-tran 0.5u 2m 0 0.5u
+tran 0.5u 1.4m 0 0.5u
 let vo = v(outp) - v(outn)
 let vc = (v(inp) + v(inn))/2
 linearize vo vc
 let vo_cm = vo - {$diff_plot}.vo
-let vo_d = {$diff_plot}.vo
+let vo_d = {$diff_plot}.vo - {$quiet_plot}.vo
 let vd = {$diff_plot}.vd
 set wr_singlescale
 set wr_vecnames

@@ -8,8 +8,8 @@
 * 10 mVpp differential at 1 kHz; sine_fit reads one period after 0.5 ms of settling.
 vsig vsig 0 sin(0 5m 1k)
 vcmsig vcmsig 0 0
-vhgq hg_q 0 0
-vhgqn hg_qn 0 {vdd}
+vhgq hg_q_drv 0 0
+vhgqn hg_qn_drv 0 {vdd}
 
 .param hpset = 0
 

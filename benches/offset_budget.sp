@@ -12,8 +12,8 @@
 .param hpset = 0
 vsig vsig 0 0
 vcmsig vcmsig 0 0
-vhgq hg_q 0 {vdd}
-vhgqn hg_qn 0 0
+vhgq hg_q_drv 0 {vdd}
+vhgqn hg_qn_drv 0 0
 
 xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 + c1 c1_n c2 c2_n d1 d2 hg_q hg_qn rst channel_core

@@ -7,7 +7,8 @@
 * STIMULUS
 vsig vsig 0 0
 vcmsig vcmsig 0 0
-vhg hg 0 {hg*vdd}
+vhg hg_drv 0 {hg*vdd}
+rhg hg_drv hg 2k
 
 xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
 

@@ -7,8 +7,8 @@
 * STIMULUS
 vsig vsig 0 sin(0 20m 1k)
 vcmsig vcmsig 0 0
-vhgq hg_q 0 0
-vhgqn hg_qn 0 {vdd}
+vhgq hg_q_drv 0 0
+vhgqn hg_qn_drv 0 {vdd}
 
 .param hpset = 0
 

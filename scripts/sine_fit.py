@@ -49,17 +49,30 @@ def period_means(time, signal, start, stop, period):
     return edges[:-1] + period / 2, np.diff(np.interp(edges, time, area)) / period
 
 
-def tone(time, signal, freq, start, stop, period, bare=False):
+def whole_periods(freq, start, stop, period):
+    """Tone periods in [start, stop], which must be a whole number to a chopper period."""
+    count = round((stop - start) * freq)
+    if count < 1 or abs((stop - start) - count / freq) > period:
+        raise FitError(f"{start:g} to {stop:g} s is not a whole number of {freq:g} Hz periods: "
+                       "a fit with an offset and a drift needs whole periods, or a bare fit of "
+                       "the difference of two runs")
+    return count
+
+
+def tone(time, signal, freq, start, stop, period, bare=False, whole=False):
     """Amplitude and phase of the tone at freq over [start, stop].
 
     The signal is first averaged over each chopper period, because the ripple
     at the chopping frequency would otherwise leak into a fit of part of a
     tone period. The fit then holds an offset and a linear drift beside the
-    sine and cosine, so the tone is kept apart from a settling tail. A bare
-    fit leaves both out, for a signal that is the difference of two runs and
-    holds no settling of its own: over less than a tone period an offset term
-    takes up part of the tone.
+    sine and cosine. Over part of a tone period those two terms and the tone
+    are nearly collinear, so a settling tail moves the fitted amplitude by
+    several times its own size; with whole set, such a fit must span whole
+    tone periods. A bare fit leaves both terms out, for a signal that is the
+    difference of two runs from one start and holds no settling of its own.
     """
+    if whole and not bare:
+        whole_periods(freq, start, stop, period)
     keep = (time >= start) & (time <= stop)
     if keep.sum() < MIN_POINTS:
         raise FitError(f"{keep.sum()} points between {start:g} and {stop:g} s")
@@ -97,7 +110,10 @@ def gain_db(tables, freq, start, stop, output, reference, period=25e-6, bare=Fal
     if reference not in table:
         raise FitError(f"no column {reference} beside {output}")
     time = table[next(iter(table))]
-    out, _ = tone(time, table[output], freq, start, stop, period, bare)
+    # The reference is a bench source, an exact tone on a steady level, so its
+    # fit over part of a period is exact; the output's fit is held to whole
+    # periods unless it is bare.
+    out, _ = tone(time, table[output], freq, start, stop, period, bare, whole=True)
     ref, _ = tone(time, table[reference], freq, start, stop, period)
     if ref <= 0 or out <= 0:
         raise FitError(f"no tone in {output} or {reference} between {start:g} and {stop:g} s")

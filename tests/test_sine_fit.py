@@ -26,13 +26,24 @@ def write_table(path, time, columns):
 
 
 def channel_case(path, gain_first=100.0, gain_second=20.0, switch=3e-3, ripple=20e-3):
-    """A 200 Hz tone with offset, drift and 40 kHz ripple, whose gain steps at switch."""
+    """The difference of two runs with and without a 200 Hz tone, whose gain
+    steps at switch; a residue of the 40 kHz ripple is left in."""
     time = uneven_time(6e-3)
     vi = 0.5e-3 * np.sin(2 * math.pi * 200 * time)
     gain = np.where(time < switch, gain_first, gain_second)
     ripple_wave = ripple * np.sin(2 * math.pi * 40e3 * time) ** 3
-    vo = gain * 0.5e-3 * np.sin(2 * math.pi * 200 * time + 0.3) + 0.05 + 2.0 * time + ripple_wave
+    vo = gain * 0.5e-3 * np.sin(2 * math.pi * 200 * time + 0.3) + ripple_wave
     write_table(path, time, {"vo": vo, "vi": vi})
+
+
+def tail_case(path, tail=0.3e-3, tau=0.5e-3, stop=11e-3):
+    """One run's output: a 1 mV tone at 200 Hz on a settling tail, and the
+    same run without the tone, as two columns."""
+    time = uneven_time(stop, points=40000)
+    vi = 0.5e-3 * np.sin(2 * math.pi * 200 * time)
+    settle = tail * np.exp(-time / tau) + 0.02 + 20e-3 * np.sin(2 * math.pi * 40e3 * time) ** 3
+    vo = 2.0 * vi + settle
+    write_table(path, time, {"vo": vo, "vo_notone": settle, "vi": vi, "dvo": vo - settle})
 
 
 def run(*args):
@@ -47,7 +58,8 @@ def test_partial_window_known_gain(tmp_path):
     data = tmp_path / "wave.txt"
     channel_case(data)
     result = run("--data", str(data), "--freq", "200",
-                 "--gain", "high:0.5e-3:2.5e-3:vo:vi:40", "--gain", "low:3.5e-3:5.5e-3:vo:vi:26")
+                 "--gain", "high:0.5e-3:2.5e-3:vo:vi:40", "--gain", "low:3.5e-3:5.5e-3:vo:vi:26",
+                 "--bare", "high", "--bare", "low")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["high"] == pytest.approx(40.0, abs=0.02)
@@ -58,15 +70,15 @@ def test_factor_of_two_and_swapped_columns(tmp_path):
     data = tmp_path / "wave.txt"
     channel_case(data, gain_first=200.0)
     table = sine_fit.read_table(data)
-    assert sine_fit.gain_db([table], 200, 0.5e-3, 2.5e-3, "vo", "vi") == pytest.approx(46.02, abs=0.02)
-    assert sine_fit.gain_db([table], 200, 0.5e-3, 2.5e-3, "vi", "vo") == pytest.approx(-46.02, abs=0.02)
+    assert sine_fit.gain_db([table], 200, 0.5e-3, 2.5e-3, "vo", "vi", bare=True) == pytest.approx(46.02, abs=0.02)
+    assert sine_fit.gain_db([table], 200, 0.5e-3, 2.5e-3, "vi", "vo", bare=True) == pytest.approx(-46.02, abs=0.02)
 
 
 def test_wrong_frequency_reads_low(tmp_path):
     data = tmp_path / "wave.txt"
     channel_case(data)
     table = sine_fit.read_table(data)
-    wide = sine_fit.gain_db([table], 200, 0.0, 2.9e-3, "vo", "vi")
+    wide = sine_fit.gain_db([table], 200, 0.0, 2.9e-3, "vo", "vi", bare=True)
     assert wide == pytest.approx(40.0, abs=0.02)
     amplitude, _ = sine_fit.tone(table["time"], table["vi"], 1000, 0.0, 2.9e-3, 25e-6)
     assert amplitude < 0.2e-3
@@ -77,7 +89,8 @@ def test_worst_error_either_order(tmp_path, first, second):
     data = tmp_path / "wave.txt"
     channel_case(data, gain_first=first, gain_second=second)
     result = run("--data", str(data), "--freq", "200", "--worst", "worst_err_db",
-                 "--gain", "a:0.5e-3:2.5e-3:vo:vi:40", "--gain", "b:3.5e-3:5.5e-3:vo:vi:40")
+                 "--gain", "a:0.5e-3:2.5e-3:vo:vi:40", "--gain", "b:3.5e-3:5.5e-3:vo:vi:40",
+                 "--bare", "a", "--bare", "b")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     expected = abs(20 * math.log10(15.0) - 40)
@@ -88,7 +101,8 @@ def test_difference_sign(tmp_path):
     data = tmp_path / "wave.txt"
     channel_case(data, gain_first=100.0, gain_second=0.01, ripple=0.0)
     result = run("--data", str(data), "--freq", "200", "--difference", "cmrr_db", "dm", "cm",
-                 "--gain", "dm:0.5e-3:2.5e-3:vo:vi", "--gain", "cm:3.5e-3:5.5e-3:vo:vi")
+                 "--gain", "dm:0.5e-3:2.5e-3:vo:vi", "--gain", "cm:3.5e-3:5.5e-3:vo:vi",
+                 "--bare", "dm", "--bare", "cm")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["cmrr_db"] == pytest.approx(80.0, abs=0.5)
 
@@ -109,13 +123,14 @@ def test_garbled_or_short_row_fails(tmp_path, line, spoil, message):
     lines = data.read_text().splitlines()
     lines[line] = spoil(lines[line])
     data.write_text("\n".join(lines) + "\n")
-    result = run("--data", str(data), "--freq", "200", "--gain", "g:0.5e-3:2.5e-3:vo:vi")
+    result = run("--data", str(data), "--freq", "200", "--gain", "g:0.5e-3:2.5e-3:vo:vi", "--bare", "g")
     assert result.returncode != 0
     assert message in result.stderr
 
 
 @pytest.mark.parametrize("gain, message", [
-    ("g:5e-3:8e-3:vo:vi", "does not cover"),
+    ("g:1e-3:4e-3:vo:vi", "whole number"),
+    ("g:0.5e-3:2.5e-3:vo:vi", "whole number"),
     ("g:0.5e-3:2.5e-3:vout:vi", "no column vout"),
     ("g:2e-3:1e-3:vo:vi", ""),
     ("g:1e-3:vo:vi", ""),
@@ -143,7 +158,8 @@ def test_shift_between_two_files(tmp_path, first, second):
     one, two = two_files(tmp_path, first, second)
     result = run("--data", str(one), "--data", str(two), "--freq", "200",
                  "--shift", "gain_shift_db", "gain_db", "gain0_db",
-                 "--gain", "gain_db:0.5e-3:2.5e-3:vo:vi", "--gain", "gain0_db:0.5e-3:2.5e-3:vo0:vi0")
+                 "--gain", "gain_db:0.5e-3:2.5e-3:vo:vi", "--gain", "gain0_db:0.5e-3:2.5e-3:vo0:vi0",
+                 "--bare", "gain_db", "--bare", "gain0_db")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["gain_shift_db"] == pytest.approx(20 * math.log10(100 / 90), abs=0.01)
 
@@ -161,7 +177,7 @@ def test_printed_ties_keep_the_gain(tmp_path):
     lines = data.read_text().splitlines()
     tied = lines[:2001] + [lines[2000]] * 3 + lines[2001:]
     data.write_text("\n".join(tied) + "\n")
-    result = run("--data", str(data), "--freq", "200", "--gain", "high:0.5e-3:2.5e-3:vo:vi")
+    result = run("--data", str(data), "--freq", "200", "--gain", "high:0.5e-3:2.5e-3:vo:vi", "--bare", "high")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["high"] == pytest.approx(40.0, abs=0.02)
 
@@ -172,7 +188,7 @@ def test_time_running_backwards_fails(tmp_path):
     lines = data.read_text().splitlines()
     lines[2000], lines[2001] = lines[2001], lines[2000]
     data.write_text("\n".join(lines) + "\n")
-    result = run("--data", str(data), "--freq", "200", "--gain", "high:0.5e-3:2.5e-3:vo:vi")
+    result = run("--data", str(data), "--freq", "200", "--gain", "high:0.5e-3:2.5e-3:vo:vi", "--bare", "high")
     assert result.returncode != 0 and "backwards" in result.stderr
 
 
@@ -202,9 +218,11 @@ def test_bare_fit_keeps_offset_on_the_reference(tmp_path):
     difference_case(data)
     table = sine_fit.read_table(data)
     bare = sine_fit.gain_db([table], 200, 0.5e-3, 2.5e-3, "vo_cm", "vc", bare=True)
-    swapped = sine_fit.gain_db([table], 200, 0.5e-3, 2.5e-3, "vc", "vo_cm")
     assert bare == pytest.approx(20 * math.log10(3e-4), abs=0.05)
-    assert swapped == pytest.approx(-20 * math.log10(3e-4), abs=0.5)
+
+    # the output is held to whole periods unless bare, the reference is not
+    with pytest.raises(sine_fit.FitError, match="whole number"):
+        sine_fit.gain_db([table], 200, 0.5e-3, 2.5e-3, "vc", "vo_cm")
 
 
 def test_bare_names_an_unknown_gain(tmp_path):
@@ -213,3 +231,45 @@ def test_bare_names_an_unknown_gain(tmp_path):
     result = run("--data", str(data), "--freq", "200", "--gain", "cm:0.5e-3:2.5e-3:vo_cm:vc", "--bare", "dm")
     assert result.returncode != 0
     assert "--bare names no gain" in result.stderr
+
+
+def test_bare_window_past_the_data_fails(tmp_path):
+    data = tmp_path / "wave.txt"
+    channel_case(data)
+    result = run("--data", str(data), "--freq", "200", "--gain", "g:5e-3:8e-3:vo:vi", "--bare", "g")
+    assert result.returncode != 0
+    assert "does not cover" in result.stderr
+
+
+# SETTLING TAIL
+# A 0.3 mV tail with 0.5 ms under a 1 mV tone of gain 2 (6.02 dB).
+
+def test_tail_moves_a_fit_over_part_of_a_period(tmp_path):
+    data = tmp_path / "wave.txt"
+    tail_case(data)
+    table = sine_fit.read_table(data)
+    amplitude, _ = sine_fit.tone(table["time"], table["vo"], 200, 0.5e-3, 2e-3, 25e-6)
+    assert abs(20 * math.log10(amplitude / 1e-3)) > 0.3
+    result = run("--data", str(data), "--freq", "200", "--gain", "g:0.5e-3:2e-3:vo:vi")
+    assert result.returncode != 0
+    assert "whole number" in result.stderr
+
+
+def test_tail_over_whole_periods(tmp_path):
+    data = tmp_path / "wave.txt"
+    tail_case(data)
+    result = run("--data", str(data), "--freq", "200", "--gain", "g:0.5e-3:10.5e-3:vo:vi")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["g"] == pytest.approx(6.02, abs=0.05)
+
+
+def test_tail_cancels_in_the_difference_of_two_runs(tmp_path):
+    data = tmp_path / "wave.txt"
+    tail_case(data, tail=3e-3)
+    result = run("--data", str(data), "--freq", "200", "--gain", "g:0.3e-3:1.3e-3:dvo:vi", "--bare", "g")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["g"] == pytest.approx(6.02, abs=0.01)
+
+    # a bare fit of the run itself takes the tail for tone
+    result = run("--data", str(data), "--freq", "200", "--gain", "g:0.3e-3:1.3e-3:vo:vi", "--bare", "g")
+    assert abs(figures(result.stdout)["g"] - 6.02) > 1.0
