@@ -7,7 +7,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/ota_merged.spice
 
 # Magic runs inside build/layout, so its scratch files stay there. It exits
 # 0 after a script error, so the old GDS goes first and an empty result fails.
@@ -24,3 +24,9 @@ layout-png: $(LAYOUTS)
 	for cell in $(DRAWN); do \
 	  $(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/$$cell.gds doc/img/$${cell}_layout.png || exit 1; \
 	done
+
+# The channel benches simulate the OTA from Magic's extraction with each
+# device's fingers merged into one instance, which halves their run time.
+build/layout/ota_merged.spice: build/layout/ota.gds build/xschem/ota.spice scripts/merge_fingers.py
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ota.spice -o $@
