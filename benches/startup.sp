@@ -26,8 +26,13 @@ xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
 * The beta multiplier's current is that of its degenerated device.
 save @n.xdut.xcore.xbias.xmn2.nsg13_hv_nmos[ids]
 tran 1n $&tend 0 1u
+let iref = -1
 meas tran iref find @n.xdut.xcore.xbias.xmn2.nsg13_hv_nmos[ids] at=$&tend
-let iref_ua = 1e6*iref
-echo "iref_ua = $&iref_ua"
+if iref < 0
+  echo core current measure failed
+else
+  let iref_ua = 1e6*iref
+  echo "iref_ua = $&iref_ua"
+end
 .endc
 .end
