@@ -13,11 +13,13 @@ vib_servo vdd ib_servo 0
 bvcm_in vcm_in 0 v = v(vcm_in_ref)
 
 * DEVICE UNDER TEST
-* ib is the bias block's ib_ota, a 0.5 uA sink. The demodulator is held in d1.
-xdut vdd 0 vip vin outp outn vcmfb d1 d2 ib vcm_in ota
+* ib is the bias block's ib_ota, a 0.5 uA sink. The demodulator is held in
+* d1 and the reset switches are open.
+xdut vdd 0 vip vin outp outn vcmfb d1 d2 ib vcm_in rst ota
 iib ib 0 0.5u
 vd1 d1 0 {vdd}
 vd2 d2 0 0
+vrst rst 0 0
 
 * DC LOOPS
 * The output common mode is held at vcm_out by an ideal stand-in for the

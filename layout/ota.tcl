@@ -86,9 +86,21 @@ lappend rows {cascodes 2.0 {
     {boost_fol lv_nmos 30 2 1 2 {} {vdd vref} {vra}}
     {pr_rep hv_nmos 3 2 40 6 {} REPLICA REPLICA}
 }} {chain_p 2.0 {
-    {pr_p hv_nmos 0.3 40 6 0 {} {vip {} {} {} {} {} vcm_in} {vgpr vgpr vgpr vgpr vgpr vgpr}}
+    {reset hv_nmos 0.3 1 1 0 {} {vreset vip} {rst}}
+    {pr_p hv_nmos 0.3 40 6 3 {} {vip {} {} {} {} {} vcm_in} {vgpr vgpr vgpr vgpr vgpr vgpr}}
 }} {chain_n 2.0 {
-    {pr_n hv_nmos 0.3 40 6 0 {} {vin {} {} {} {} {} vcm_in} {vgpr vgpr vgpr vgpr vgpr vgpr}}
+    {reset hv_nmos 0.3 1 1 0 {} {vreset vin} {rst}}
+    {pr_n hv_nmos 0.3 40 6 3 {} {vin {} {} {} {} {} vcm_in} {vgpr vgpr vgpr vgpr vgpr vgpr}}
+}} {reset_n 4.0 {
+    {hold hv_nmos 0.3 1 1 0 {} {vcm_in vreset} {rstb}}
+    {inv_n lv_nmos 0.3 0.5 1 6 {} {rstb vss} {rst}}
+    {buffer_off lv_nmos 0.3 1 1 2 {} {buffer_out vss} {rstb}}
+    {buffer_sink lv_nmos 4 20 4 2 {} {vss vreset vss vreset vss} {buffer_out buffer_out buffer_out buffer_out}}
+    {buffer_load lv_nmos 4 20 4 2 {} {buffer_dio vss buffer_out vss buffer_dio} {buffer_dio buffer_dio buffer_dio buffer_dio}}
+}} {reset_p 2.0 {
+    {inv_p lv_pmos 0.5 1 1 0 vdd {vdd rstb} {rst}}
+    {buffer_bias lv_pmos 0.3 6 2 2 vdd {buffer_tail vdd vreset} {rstb rstb}}
+    {buffer_pair lv_pmos 4 4 4 6 buffer_tail {buffer_dio buffer_tail buffer_out buffer_tail buffer_dio} {vreset vcm_in vcm_in vreset}}
 }}
 
 # INPUT PAIR
@@ -146,13 +158,15 @@ set rows $resolved
 # Metal3 columns that join a net's tracks across rows. The inputs run on the
 # left and the outputs on the far right, so the input wires never run beside
 # the outputs. The boosters' nets go right too.
-set left_trunks {shield vip vin vss vcm_in vgpr vcmfb d1 d2 vbn vbpc vra fold_a tail fold_b ib vdd}
+set left_trunks {shield vip vin vss vcm_in vgpr rst rstb vreset buffer_dio buffer_out buffer_tail vcmfb d1 d2 vbn vbpc vra fold_a tail fold_b ib vdd}
 set right_trunks {bt_n bt_p src_n src_p vref bm_n bm_p ncg_n ncg_p top_n top_p outn outp}
 
 # Source and drain tracks, nearest the devices first, where the order
-# matters: each folding node and each output gets the same neighbours.
+# matters: each folding node and each output gets the same neighbours. In
+# the reset row a vss track separates the buffer's first-stage nodes.
 dict set sd_order boosters {vdd tail top_p outp outn top_n bt_p bt_n bm_p bm_n ncg_p ncg_n}
 dict set sd_order pair {fold_a tail fold_b}
+dict set sd_order reset_n {vcm_in rstb vreset buffer_out vss buffer_dio}
 
 # Tap tracks of the boosters' row, bottom up. The boosters' taps run right,
 # so the further one climbs to the higher track over the nearer one's risers.
@@ -556,7 +570,7 @@ dict for {net ys} $trunk_y {
 
 # PORTS
 set order 1
-foreach net {vdd vss vip vin outp outn vcmfb d1 d2 ib vcm_in} {
+foreach net {vdd vss vip vin outp outn vcmfb d1 d2 ib vcm_in rst} {
     set ys [lsort -real [dict get $trunk_y $net]]
     tag $net m3 [dict get $trunk_x $net] [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
     select clear

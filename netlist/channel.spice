@@ -17,7 +17,7 @@ xchin vdd vss c1 c1_n c2 c2_n inp inn xp xn chopper
 xcaps vdd vss hg_q hg_qn vcm_out xp xn fbp fbn hpcp hpcn vip vin cap_array
 
 * OTA with its demodulator, CMFB, output capacitors
-xota vdd vss vip vin outp outn vcmfb_i d1 d2 ib_ota vcm_in ota
+xota vdd vss vip vin outp outn vcmfb_i d1 d2 ib_ota vcm_in rst ota
 xcmfb vdd vss outp outn vcm_out vcmfb_o ib_cmfb cmfb
 xcout vdd vss hg_q hg_qn vcm_out outp outn cap_out
 

@@ -15,6 +15,7 @@ C {ipin.sym} -800 -260 0 0 {name=p8 lab=d1}
 C {ipin.sym} -800 -240 0 0 {name=p9 lab=d2}
 C {iopin.sym} -800 -220 0 0 {name=p10 lab=ib}
 C {ipin.sym} -800 -200 0 0 {name=p11 lab=vcm_in}
+C {ipin.sym} -800 -180 0 0 {name=p12 lab=rst}
 T {BIAS} -600 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 0 0 0 {name=Mtail_ref l=10u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 30 0 1 {name=l12 sig_type=std_logic lab=ib}
@@ -302,3 +303,82 @@ C {lab_pin.sym} 2420 630 0 1 {name=l208 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2380 600 0 0 {name=l209 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2420 570 0 1 {name=l210 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 2420 600 0 1 {name=l211 sig_type=std_logic lab=vdd}
+T {RESET SWITCHES} 400 800 0 0 0.4 0.4 {}
+T {While rst is high the inputs are tied to vreset, a copy of vcm_in from a buffer that runs only in reset. vcm_in itself sinks only 25 nA, far too little for the charge that the supply ramp puts on the inputs} 400 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=Mrst_p l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l212 sig_type=std_logic lab=vip}
+C {lab_pin.sym} 380 900 0 0 {name=l213 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 420 930 0 1 {name=l214 sig_type=std_logic lab=vreset}
+C {lab_pin.sym} 420 900 0 1 {name=l215 sig_type=std_logic lab=vss}
+T {thick oxide, no gate current; on, 0.1 MOhm at slow_cold with the inputs at vreset} 490 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1100 0 0 {name=Mrst_n l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 1 {name=l216 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 380 1100 0 0 {name=l217 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 420 1130 0 1 {name=l218 sig_type=std_logic lab=vreset}
+C {lab_pin.sym} 420 1100 0 1 {name=l219 sig_type=std_logic lab=vss}
+T {narrowest finger for the least junction and channel charge; off, it passes 0.02 to 0.4 fA at 10 mV, 0.1 to 1.3 percent of the chain's current, junction-limited at L 1u as at 0.45u} 490 1080 0 0 0.2 0.2 {}
+T {RESET BUFFER} 800 800 0 0 0.4 0.4 {}
+T {Two stages, so that the first stage's mirror sees equal drain voltages and vreset lands within a millivolt of vcm_in from 0.1 to 0.36 V. The load behind the switches is resistive above 100 kHz, so the loop needs no compensation capacitor. Out of reset both stages are cut and Mhold ties vreset to vcm_in, so the open switches see no voltage across them} 800 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 950 0 0 {name=Mbuffer_tail l=6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 920 0 1 {name=l220 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 950 0 0 {name=l221 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 820 980 0 1 {name=l222 sig_type=std_logic lab=buffer_tail}
+C {lab_pin.sym} 820 950 0 1 {name=l223 sig_type=std_logic lab=vdd}
+T {gate at vss in reset, 0.8 to 2 uA over the corners; the buffer runs as soon as the supply does, ahead of the OTA's own bias} 890 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1150 0 0 {name=Mbuffer_src l=6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1120 0 1 {name=l224 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 1150 0 0 {name=l225 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 820 1180 0 1 {name=l226 sig_type=std_logic lab=vreset}
+C {lab_pin.sym} 820 1150 0 1 {name=l227 sig_type=std_logic lab=vdd}
+T {output pull-up, same as the tail} 890 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1350 0 0 {name=Mbuffer_a l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1320 0 1 {name=l228 sig_type=std_logic lab=buffer_tail}
+C {lab_pin.sym} 780 1350 0 0 {name=l229 sig_type=std_logic lab=vreset}
+C {lab_pin.sym} 820 1380 0 1 {name=l230 sig_type=std_logic lab=buffer_dio}
+C {lab_pin.sym} 820 1350 0 1 {name=l231 sig_type=std_logic lab=buffer_tail}
+T {bulk on the tail for headroom with vcm_in at 0.1 V} 890 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1550 0 0 {name=Mbuffer_b l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1520 0 1 {name=l232 sig_type=std_logic lab=buffer_tail}
+C {lab_pin.sym} 780 1550 0 0 {name=l233 sig_type=std_logic lab=vcm_in}
+C {lab_pin.sym} 820 1580 0 1 {name=l234 sig_type=std_logic lab=buffer_out}
+C {lab_pin.sym} 820 1550 0 1 {name=l235 sig_type=std_logic lab=buffer_tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1750 0 0 {name=Mbuffer_dio l=20u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1720 0 1 {name=l236 sig_type=std_logic lab=buffer_dio}
+C {lab_pin.sym} 780 1750 0 0 {name=l237 sig_type=std_logic lab=buffer_dio}
+C {lab_pin.sym} 820 1780 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1750 0 1 {name=l239 sig_type=std_logic lab=vss}
+T {long L for a high first-stage gain} 890 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1950 0 0 {name=Mbuffer_mir l=20u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1920 0 1 {name=l240 sig_type=std_logic lab=buffer_out}
+C {lab_pin.sym} 780 1950 0 0 {name=l241 sig_type=std_logic lab=buffer_dio}
+C {lab_pin.sym} 820 1980 0 1 {name=l242 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1950 0 1 {name=l243 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2150 0 0 {name=Mbuffer_sink l=20u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2120 0 1 {name=l244 sig_type=std_logic lab=vreset}
+C {lab_pin.sym} 780 2150 0 0 {name=l245 sig_type=std_logic lab=buffer_out}
+C {lab_pin.sym} 820 2180 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 2150 0 1 {name=l247 sig_type=std_logic lab=vss}
+T {density of the mirror at the pull-up current, so buffer_out rests at the diode's voltage; sinks far more than the pull-up while the inputs are high} 890 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2350 0 0 {name=Mbuffer_off l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2320 0 1 {name=l248 sig_type=std_logic lab=buffer_out}
+C {lab_pin.sym} 780 2350 0 0 {name=l249 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 820 2380 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 2350 0 1 {name=l251 sig_type=std_logic lab=vss}
+T {holds the sink off out of reset} 890 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 950 0 0 {name=Mhold l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 920 0 1 {name=l252 sig_type=std_logic lab=vreset}
+C {lab_pin.sym} 1180 950 0 0 {name=l253 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1220 980 0 1 {name=l254 sig_type=std_logic lab=vcm_in}
+C {lab_pin.sym} 1220 950 0 1 {name=l255 sig_type=std_logic lab=vss}
+T {ties vreset to vcm_in out of reset} 1290 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1150 0 0 {name=Minv_p l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1120 0 1 {name=l256 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 1150 0 0 {name=l257 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1220 1180 0 1 {name=l258 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1220 1150 0 1 {name=l259 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1350 0 0 {name=Minv_n l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1320 0 1 {name=l260 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1180 1350 0 0 {name=l261 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1220 1380 0 1 {name=l262 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1350 0 1 {name=l263 sig_type=std_logic lab=vss}
+T {rstb cuts the buffer and closes Mhold only after rst has opened the switches} 1290 1330 0 0 0.2 0.2 {}

@@ -18,10 +18,11 @@ B 5 -102.5 107.5 -97.5 112.5 {name=d1 dir=in}
 B 5 -102.5 127.5 -97.5 132.5 {name=d2 dir=in}
 B 5 -102.5 147.5 -97.5 152.5 {name=ib dir=inout}
 B 5 -102.5 167.5 -97.5 172.5 {name=vcm_in dir=in}
+B 5 -102.5 187.5 -97.5 192.5 {name=rst dir=in}
 L 4 -80 -10 80 -10 {}
-L 4 -80 190 80 190 {}
-L 4 -80 -10 -80 190 {}
-L 4 80 -10 80 190 {}
+L 4 -80 210 80 210 {}
+L 4 -80 -10 -80 210 {}
+L 4 80 -10 80 210 {}
 L 4 -100 10 -80 10 {}
 T {vdd} -75 4 0 0 0.15 0.15 {}
 L 4 -100 30 -80 30 {}
@@ -44,5 +45,7 @@ L 4 -100 150 -80 150 {}
 T {ib} -75 144 0 0 0.15 0.15 {}
 L 4 -100 170 -80 170 {}
 T {vcm_in} -75 164 0 0 0.15 0.15 {}
-T {@symname} -40 195 0 0 0.2 0.2 {}
+L 4 -100 190 -80 190 {}
+T {rst} -75 184 0 0 0.15 0.15 {}
+T {@symname} -40 215 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}
