@@ -1,7 +1,6 @@
 * phachop channel function: a 100 Hz high-gamma tone from reset release
 .include netlist/channel.spice
 .include benches/lib/electrodes.inc
-.include benches/lib/oploop_channel.inc
 .include benches/lib/clock.inc
 
 * STIMULUS
@@ -16,11 +15,12 @@ rhg hg_drv hg 2k
 xdut vdd vss inp inn outp outn ph1 ph2 hg rst_n channel
 
 .control
-* A 2 ms pseudo-transient settles the nanoampere reference nodes wherever
-* the true operating point fails. Its ramp time ramps nothing in ngspice but
-* starts it from zero, not from the failed stepping's last iterate, and the
-* 100 ns step keeps its first step at 1 ns (Channel bench: no operating
-* point at slow_cold).
+* No aid holds a node. rst_n is low at t = 0, so the OTA's reset switches
+* hold its inputs at vcm_in and the servo integrator is shorted, which gives
+* every node a DC path. A 2 ms pseudo-transient settles the nanoampere
+* reference nodes wherever the true operating point fails. Its ramp time
+* ramps nothing in ngspice but starts it from zero, not from the failed
+* stepping's last iterate (Channel bench: no operating point at slow_cold).
 optran 1 1 1 100n 2m 2m
 save v(outp) v(outn) v(sp) v(sn)
 
