@@ -16,6 +16,7 @@ all: netlists logic layout
 
 include layout/layout.mk
 include crossings/crossings.mk
+include sweeps/servo.mk
 
 # the crossings run on the built netlists and layout
 crossings: all

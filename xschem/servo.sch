@@ -340,24 +340,24 @@ C {lab_pin.sym} 1780 1820 0 0 {name=l238 sig_type=std_logic lab=kd}
 C {lab_pin.sym} 1820 1790 0 0 {name=l239 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 1820 0 0 {name=l240 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1820 0 0 {name=MOPhpp l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 1850 0 0 {name=l241 sig_type=std_logic lab=hpp}
+C {lab_pin.sym} 2180 1850 0 0 {name=l241 sig_type=std_logic lab=cresp}
 C {lab_pin.sym} 2140 1820 0 0 {name=l242 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 2180 1790 0 0 {name=l243 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 1820 0 0 {name=l244 sig_type=std_logic lab=vdd}
 T {W/L 2: idles 0.1 uA with its gate low enough to keep the loads saturated, over 4 uA when the gate falls} 2200 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1820 0 0 {name=MONhpp l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 1790 0 0 {name=l245 sig_type=std_logic lab=hpp}
+C {lab_pin.sym} 2540 1790 0 0 {name=l245 sig_type=std_logic lab=cresp}
 C {lab_pin.sym} 2500 1820 0 0 {name=l246 sig_type=std_logic lab=wb}
 C {lab_pin.sym} 2540 1850 0 0 {name=l247 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2540 1820 0 0 {name=l248 sig_type=std_logic lab=vss}
 T {sink mirrors the opposite PMOS near 1:1, so a push on one output is a pull on the other} 2560 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MOPhpn l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2110 0 0 {name=l249 sig_type=std_logic lab=hpn}
+C {lab_pin.sym} 20 2110 0 0 {name=l249 sig_type=std_logic lab=cresn}
 C {lab_pin.sym} -20 2080 0 0 {name=l250 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 20 2050 0 0 {name=l251 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2080 0 0 {name=l252 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 2080 0 0 {name=MONhpn l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 2050 0 0 {name=l253 sig_type=std_logic lab=hpn}
+C {lab_pin.sym} 380 2050 0 0 {name=l253 sig_type=std_logic lab=cresn}
 C {lab_pin.sym} 340 2080 0 0 {name=l254 sig_type=std_logic lab=wa}
 C {lab_pin.sym} 380 2110 0 0 {name=l255 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 2080 0 0 {name=l256 sig_type=std_logic lab=vss}
@@ -405,40 +405,40 @@ C {lab_pin.sym} 340 2340 0 0 {name=l286 sig_type=std_logic lab=cg}
 C {lab_pin.sym} 380 2370 0 0 {name=l287 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 2340 0 0 {name=l288 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 720 2340 0 0 {name=CShpp model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 2310 0 0 {name=l289 sig_type=std_logic lab=hpp}
+C {lab_pin.sym} 720 2310 0 0 {name=l289 sig_type=std_logic lab=cresp}
 C {lab_pin.sym} 720 2370 0 0 {name=l290 sig_type=std_logic lab=cms}
 T {0.25 pF sense} 760 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2340 0 0 {name=MSAhpp l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2340 0 0 {name=MSAhpp l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 2370 0 0 {name=l291 sig_type=std_logic lab=cxp}
 C {lab_pin.sym} 1060 2340 0 0 {name=l292 sig_type=std_logic lab=cxp}
-C {lab_pin.sym} 1100 2310 0 0 {name=l293 sig_type=std_logic lab=hpp}
-C {lab_pin.sym} 1100 2340 0 0 {name=l294 sig_type=std_logic lab=hpp}
-T {back-to-back diodes, 1e9 to 1e11 ohm} 1120 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2340 0 0 {name=MSBhpp l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 2310 0 0 {name=l293 sig_type=std_logic lab=cresp}
+C {lab_pin.sym} 1100 2340 0 0 {name=l294 sig_type=std_logic lab=cresp}
+T {back-to-back diodes, 2.5e8 to 2.5e10 ohm, W 2 um so that the larger pair's gate current drops no more than a millivolt across them at slow_cold} 1120 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2340 0 0 {name=MSBhpp l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 2370 0 0 {name=l295 sig_type=std_logic lab=cxp}
 C {lab_pin.sym} 1420 2340 0 0 {name=l296 sig_type=std_logic lab=cxp}
 C {lab_pin.sym} 1460 2310 0 0 {name=l297 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 1460 2340 0 0 {name=l298 sig_type=std_logic lab=cms}
 C {sg13g2_pr/cap_cmim.sym} 1800 2340 0 0 {name=CShpn model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 2310 0 0 {name=l299 sig_type=std_logic lab=hpn}
+C {lab_pin.sym} 1800 2310 0 0 {name=l299 sig_type=std_logic lab=cresn}
 C {lab_pin.sym} 1800 2370 0 0 {name=l300 sig_type=std_logic lab=cms}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 2340 0 0 {name=MSAhpn l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 2340 0 0 {name=MSAhpn l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 2370 0 0 {name=l301 sig_type=std_logic lab=cxn}
 C {lab_pin.sym} 2140 2340 0 0 {name=l302 sig_type=std_logic lab=cxn}
-C {lab_pin.sym} 2180 2310 0 0 {name=l303 sig_type=std_logic lab=hpn}
-C {lab_pin.sym} 2180 2340 0 0 {name=l304 sig_type=std_logic lab=hpn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 2340 0 0 {name=MSBhpn l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 2310 0 0 {name=l303 sig_type=std_logic lab=cresn}
+C {lab_pin.sym} 2180 2340 0 0 {name=l304 sig_type=std_logic lab=cresn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 2340 0 0 {name=MSBhpn l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 2370 0 0 {name=l305 sig_type=std_logic lab=cxn}
 C {lab_pin.sym} 2500 2340 0 0 {name=l306 sig_type=std_logic lab=cxn}
 C {lab_pin.sym} 2540 2310 0 0 {name=l307 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 2540 2340 0 0 {name=l308 sig_type=std_logic lab=cms}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MC1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MC1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l309 sig_type=std_logic lab=cd}
 C {lab_pin.sym} -20 2600 0 0 {name=l310 sig_type=std_logic lab=cms}
 C {lab_pin.sym} 20 2630 0 0 {name=l311 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 20 2600 0 0 {name=l312 sig_type=std_logic lab=vss}
-T {output CM pair against vmid; a high CM raises both sink currents} 40 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 2600 0 0 {name=MC2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output CM pair against vmid; a high CM raises both sink currents. 8 um2 a device keeps its offset near 2 mV sigma} 40 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2600 0 0 {name=MC2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2570 0 0 {name=l313 sig_type=std_logic lab=ce}
 C {lab_pin.sym} 340 2600 0 0 {name=l314 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 380 2630 0 0 {name=l315 sig_type=std_logic lab=ct}
@@ -466,17 +466,17 @@ C {lab_pin.sym} 1820 2600 0 0 {name=l332 sig_type=std_logic lab=vdd}
 T {1:1 mirrors, L 4} 1840 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2160 2600 0 0 {name=CIP[11:0] model=cap_cmim w=74.5e-6 l=74.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2160 2570 0 0 {name=l333 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 2160 2630 0 0 {name=l334 sig_type=std_logic lab=hpp}
+C {lab_pin.sym} 2160 2630 0 0 {name=l334 sig_type=std_logic lab=cresp}
 T {C_int 12 x 8.3 pF = 100 pF, units under the 75 um MIM limit, top plate on the integrating node} 2200 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2520 2600 0 0 {name=CIN[11:0] model=cap_cmim w=74.5e-6 l=74.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 2570 0 0 {name=l335 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} 2520 2630 0 0 {name=l336 sig_type=std_logic lab=hpn}
+C {lab_pin.sym} 2520 2630 0 0 {name=l336 sig_type=std_logic lab=cresn}
 C {sg13g2_pr/cap_cmim.sym} 0 2860 0 0 {name=CRP[10:0] model=cap_cmim w=74.5e-6 l=74.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2830 0 0 {name=l337 sig_type=std_logic lab=hpp}
+C {lab_pin.sym} 0 2830 0 0 {name=l337 sig_type=std_logic lab=cresp}
 C {lab_pin.sym} 0 2890 0 0 {name=l338 sig_type=std_logic lab=vss}
 T {Cres 11 x 8.3 pF = 92 pF, still 82 pF at cap_bcs; MIM keeps it flat over the swing and free of gate current} 40 2900 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 2860 0 0 {name=CRN[10:0] model=cap_cmim w=74.5e-6 l=74.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 360 2830 0 0 {name=l339 sig_type=std_logic lab=hpn}
+C {lab_pin.sym} 360 2830 0 0 {name=l339 sig_type=std_logic lab=cresn}
 C {lab_pin.sym} 360 2890 0 0 {name=l340 sig_type=std_logic lab=vss}
 C {capa.sym} 720 2860 0 0 {name=Cwire_sump value=20f m=1}
 C {lab_pin.sym} 720 2830 0 0 {name=l341 sig_type=std_logic lab=sump}
@@ -517,15 +517,15 @@ C {lab_pin.sym} 20 3090 0 0 {name=l363 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 20 3120 0 0 {name=l364 sig_type=std_logic lab=vdd}
 T {joins the first-stage outputs in reset} 40 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 3120 0 0 {name=MSOP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 3150 0 0 {name=l365 sig_type=std_logic lab=hpp}
+C {lab_pin.sym} 380 3150 0 0 {name=l365 sig_type=std_logic lab=cresp}
 C {lab_pin.sym} 340 3120 0 0 {name=l366 sig_type=std_logic lab=rstn}
-C {lab_pin.sym} 380 3090 0 0 {name=l367 sig_type=std_logic lab=hpn}
+C {lab_pin.sym} 380 3090 0 0 {name=l367 sig_type=std_logic lab=cresn}
 C {lab_pin.sym} 380 3120 0 0 {name=l368 sig_type=std_logic lab=vdd}
 T {output short in reset, 100 k at slow_cold} 400 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 3120 0 0 {name=MSON l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 3090 0 0 {name=l369 sig_type=std_logic lab=hpp}
+C {lab_pin.sym} 740 3090 0 0 {name=l369 sig_type=std_logic lab=cresp}
 C {lab_pin.sym} 700 3120 0 0 {name=l370 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 740 3150 0 0 {name=l371 sig_type=std_logic lab=hpn}
+C {lab_pin.sym} 740 3150 0 0 {name=l371 sig_type=std_logic lab=cresn}
 C {lab_pin.sym} 740 3120 0 0 {name=l372 sig_type=std_logic lab=vss}
 C {capa.sym} 1080 3120 0 0 {name=Cwire_xa value=40f m=1}
 C {lab_pin.sym} 1080 3090 0 0 {name=l373 sig_type=std_logic lab=xa}
@@ -537,3 +537,10 @@ C {lab_pin.sym} 1440 3090 0 0 {name=l375 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1440 3150 0 0 {name=l376 sig_type=std_logic lab=vss}
 T {wire load estimate, dropped once drawn} 1480 3160 0 0 0.2 0.2 {}
 T {about 400 um of Metal2 at 0.1 fF/um, drain straps of M1N and M2xb and the run to RZB and the output gates} 1480 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3380 0 0 {name=RCP w=0.5e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3350 0 0 {name=l377 sig_type=std_logic lab=cresp}
+C {lab_pin.sym} 0 3410 0 0 {name=l378 sig_type=std_logic lab=hpp}
+T {charge path, 28 kohm: with CH_hp's on-resistance its time constant into Chp matches 10 kohm and CH_in into Cin, so both charges reach the virtual ground together} 40 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 3380 0 0 {name=RCN w=0.5e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 3350 0 0 {name=l379 sig_type=std_logic lab=cresn}
+C {lab_pin.sym} 360 3410 0 0 {name=l380 sig_type=std_logic lab=hpn}
