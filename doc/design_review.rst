@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn. Reviewers who had no part
 in it worked concrete cases through it by hand (headroom, range, stability and
 start-up at the worst corner, the logic's sequences, the CPU time of the
 longest run) and reported only faults they could show. A second reading of the
-plan added case C1, and a review of the first landed circuit added R9 to R18.
+plan added case C1, a review of the first landed circuit added R9 to R18,
+and a review of the drawn core added R19 to R26.
 The table keeps each fault, its fix and the run of this repository that
 covers it. Benches are named as in ``signoff/phachop.toml``.
 
@@ -205,10 +206,11 @@ covers it. Benches are named as in ``signoff/phachop.toml``.
        in the configuration. In the clean-clone CI run of f824bbf the longest
        run took 483 s, CI 22.7 minutes on 8 cores, and the benches' runs 125
        CPU-minutes (136 with the faults), against 197 before. The drawn
-       OTA's one instance a finger doubles the channel benches' time, and
-       merging the fingers lost operating points
-       (doc/notes/ota-merged-fingers.md), so the budget of about 100
-       CPU-minutes is not met yet and stands in signoff/pending.
+       OTA is now simulated from its extraction with each device's fingers
+       merged, which roughly halves the core benches' time, and the channel
+       bench starts in reset with no aid, where that netlist finds its
+       operating point (doc/notes/ota-merged-fingers.md). The CPU figures of
+       the latest CI run are in the README.
      - ``.ci/run``'s printed wall times; the README's simulation time
    * - R18
      - The servo's MIM units were 129 and 115.5 µm square, over the kit's
@@ -217,3 +219,114 @@ covers it. Benches are named as in ``signoff/phachop.toml``.
      - Every MIM capacitor is made of units of at most 74.5 µm square, each
        its own instance.
      - the schematics (largest unit 74.5 µm); DRC once the servo is drawn
+   * - R19
+     - With electrode offset, each chopper edge moved Chp's plate by the
+       servo outputs' difference in nanoseconds, while Cin's opposite charge
+       came through the electrode and CH_in in 100 to 160 ns. The virtual
+       ground swung by about 0.5 V, the gain fell by up to 0.69 dB at
+       slow_cold, and the runs at +0.3 V stopped at tt and fast_hot.
+     - high
+     - A kit poly resistor (rppd, 28 kΩ) between each servo output node and
+       CH_hp makes both charges arrive together
+       (doc/notes/servo-charge-path.md). servo_hg prints the peak excursion
+       during an edge (about 30 mV), the step 1 µs after it, the output's
+       40 kHz ripple and vcm_in's kick, and every corner's run at ±0.3 V
+       runs to its end. The resistors add 0.171 µVrms at tt to the servo's
+       noise share, which stays over its row (servo_noise, pending). The
+       output ripple with offset (about 40 to 53 mVpp) is printed and has
+       no limit yet.
+     - ``servo_hg`` at every corner and both signs; ``make servo-sweep``
+       over electrode resistances and unequal sides, outside CI
+   * - R20
+     - After a supply ramp the OTA inputs' only DC path was the TΩ chains,
+       so the pair stayed starved for seconds, and no bench could see it.
+     - high
+     - hv reset switches tie vip and vin to a buffered copy of vcm_in while
+       rst is high. The buffer runs only in reset and, once rst falls, a
+       switch ties its node back to vcm_in, so the open switches see no
+       voltage (doc/notes/power-up-input-reset.md). The power_up bench
+       starts the whole channel from a 0 V supply with no aid and releases
+       rst_n 55 µs after the ramp. The channel bench starts in reset with
+       no aid, and the power bench from a 0 V supply. The core benches that
+       drive the logic's outputs keep their aids, because a start in reset
+       failed Newton and stepping at slow_cold (gain_hg). After power-up the
+       servo holds its outputs 0.15 V above vmid and draws about 125 µA for
+       1.2 ms (doc/notes/servo-power-up-current.md, pending).
+     - ``power_up`` at slow_cold (the project's own row), ``channel``,
+       ``power``
+   * - R21
+     - cmfb_pm was read by one series voltage source between the CMFB's
+       diode output (about 1 MΩ) and the sinks' gates (5 to 6 pF), two
+       impedances of the same order at the crossover, so the bench dropped
+       the pole between them and read 85 to 89°.
+     - high
+     - Every loop is measured by a double injection (a series voltage and a
+       shunt current at the same break, combined as Middlebrook's loop
+       gain), and the bench prints the impedance ratio at each crossover
+       beside the voltage-only margin. On a resistor-capacitor loop with a
+       known answer it agrees within 4·10⁻⁹, and on the common-mode loop
+       broken at the sense pair's gates within 0.15°. cmfb_pm reads 50.2 to
+       54.0° in low gain and 67.4 to 71.5° in high gain at the three
+       corners, and 49.5° at least at the crossings (ss_bcs, low gain), so
+       the CMFB was left as it is (doc/notes/stability-cmfb-probe.md).
+     - ``stability`` at every corner in both ranges; stability at the five
+       crossings, run once outside CI and recorded in the note (not yet in
+       doc/crossings.md)
+   * - R22
+     - The gain rows fitted 0.24 to 0.3 of a tone period with a free offset
+       and drift, over which a settling tail of amplitude a moves the fitted
+       amplitude by up to 3.8·a at 200 Hz and 6.3·a at 100 Hz.
+     - medium
+     - Every gain is fitted to the difference of two runs from one start,
+       with and without the tone, with no offset or drift terms. The fit
+       refuses a window with offset and drift terms unless it spans whole
+       tone periods, and its tests hold a tone with a known exponential tail.
+     - ``gain_hg``, ``servo_hg``, ``channel``, ``modes``, ``cmrr_hg``;
+       ``tests/test_sine_fit.py``
+   * - R23
+     - servo_margin was a fixed sum at 1.1 V, 25 mV by construction, and
+       the servo's output common mode came from a 0.5 × 1 µm pair.
+     - medium
+     - The margin is taken from an unloaded copy of the servo in the same
+       bench, as the settled outputs' distance from where the class-AB
+       stage's incremental gain has halved (0.098 to 0.995 V at slow_cold).
+       The common-mode pair is 2 × 4 µm, with wider sense diodes so that its
+       gate current does not move the level (doc/notes/servo-margin-swing.md).
+     - ``servo_hg`` at every corner and both signs; three fixed-seed
+       samples at slow_cold in ``make servo-sweep``
+   * - R24
+     - startup_held brought the supply back on a 100 µs ramp, so a core that
+       restarted on the ramp passed, and the dip current was not checked.
+     - medium
+     - The supply stays up. Bench devices hold the beta multiplier's mirror
+       nodes dead from t = 0 and release them at 100 µs, and the bench
+       prints no figure unless every core branch is under 1 nA just before
+       the release. The largest branch read 0.00016 to 0.18 nA, and the core
+       started 1.3 to 14.4 µs after the release (doc/notes/startup-held-core.md).
+       A copy with the hold kept on and one with no hold both leave the row
+       without a figure.
+     - ``startup_held`` at every corner
+   * - R25
+     - The range flops flipped for half a clock period with their data and
+       clock steady (range_glitch).
+     - medium
+     - Numerical, not a coupling. With the flops' internal nodes saved, a
+       0.28 ns step on a ph1 fall put a closed master latch into its other
+       stable state before its clock inverter had switched. Bench-only
+       pulses put a time-step corner every 0.5 ns across each ph1 edge,
+       and the channel bench then runs without a flip at every corner, with
+       the reset synchroniser releasing on the edge the logic intends
+       (doc/notes/range-glitch.md).
+     - ``channel`` at every corner, ``power`` and ``power_up``, the benches
+       that run the logic, through ``benches/lib/clock.inc``
+   * - R26
+     - ph1 and ph2, and in most benches c1 to d2, came straight from ideal
+       sources.
+     - low
+     - The clocks and the reset reach the channel through 2 kΩ, the output
+       resistance of a kit x2 driver. Where a bench drives the logic's
+       outputs itself, c1 to c2_n go through 500 Ω (the x8 cells that drive
+       them in chop_ctrl) and d1, d2, rst and the range lines through 2 kΩ,
+       from the liberty's delay slope at typical.
+     - every transient bench (``benches/lib/clock.inc``,
+       ``benches/lib/phases.inc``, ``benches/lib/drivers.inc``)

@@ -53,6 +53,9 @@ def read_run(folder):
         if match:
             stop = f"stops at {float(match.group(1)) * 1e3:.4f} ms, node {match.group(2)}"
             break
+        if "Transient op failed" in line:
+            stop = "a start's pseudo-transient stops (timestep too small)"
+            break
     ends = [path.stat().st_mtime for path in (log, post) if path.is_file()]
     seconds = max(ends) - deck.stat().st_mtime
     sample = folder.name.split("_sample_")[1] if "_sample_" in folder.name else None

@@ -10,5 +10,6 @@ The deck switched the tone, the offset and the servo start with alterparam and r
 - The tone is a B-source scaled by the bench source toneon, the offset is vsig's DC value, and the servo's hold level comes from the source vhpset, so alter moves each of them without a new read. The bench therefore carries its own copy of the core benches' operating-point aids, with the hold read from vhpset.
 - After the first operating point the deck sets `optran 0 0 0 1u 2m 0`, so the later starts run the pseudo-transient alone from the last solution. On a copy (build/servo_work/prof_g) that took each start from about 25 s to 17 s with the same node voltages to 5 µV. The first start still needs the stepping passes: without them (`optran 1 0 0`) its pseudo-transient stops with "timestep too small" (build/servo_work/prof_b). The later starts need the Newton pass left out: with it (`optran 1 0 0` after the first start) the second start stops the same way (prof_h).
 - At slow_cold with vos = ±0.2 V the swing copy's DC sweep failed Newton's 50 iterations at point after point, and each failure fell back to the whole channel's 2 ms pseudo-transient: both runs were still in the sweep after 14 minutes, with 22 and 36 fallbacks. With 500 iterations a point (option itl2) the same sweep at vos = −0.2 V needs two pseudo-transients and takes 132 s (build/servo_work/prof_j), or one and 96 s with 5 mV steps (prof_k). The 5 mV steps were dropped, because one such run at vos = −0.3 V stopped in a fallback's pseudo-transient, and a run with no swing gives no figures at all.
+- Raising gmin to 1e-12 for the sweep alone made every start converge (slow_cold runs of 5.2 to 6.2 minutes in the sweep outside CI), but it moves the copy's sense nodes at slow_cold, and the swing read 0.19 to 0.85 V instead of 0.10 to 1.0 V. It was taken out again, so the sweep's fallbacks remain the bench's weak point.
 - Moved to the end of the deck, so that its first point starts from the last run's solution with the pseudo-transient alone, the sweep's start stopped with "timestep too small" in all four slow_cold runs at ±0.2 and ±0.3 V. It stays first.
 - The search runs 0.3 ms and each measured run 0.7 ms, with the bare fit over 0.3 to 0.7 ms. The gain shift moves by less than 0.03 dB between fit windows of 0.2 to 0.7, 0.3 to 0.5 and 0.4 to 0.7 ms (build/servo_work/b2_sc_m, b2_fh_p).

@@ -1,7 +1,7 @@
 # Servo charge at the chopper edges
 
 ## Failure
-With electrode offset, every chopper edge drove the OTA's virtual ground far from its level for a few hundred nanoseconds. At slow_cold with +0.2 V of offset, vip fell to −0.12 V and vin rose to +0.37 V, 0.49 V differential for about 0.3 µs, and the OTA's input pseudo-resistors conducted. At ±0.3 V servo_hg lost 0.48 to 0.69 dB of gain at slow_cold, and the tt and fast_hot runs at +0.3 V stopped on a c2 rise with "timestep too small" at node xdut.vcm_in (servo-offset-bench-timestep.md).
+With electrode offset, every chopper edge drove the OTA's virtual ground far from its level for a few hundred nanoseconds. At slow_cold with +0.2 V of offset, vip fell to −0.12 V and vin rose to +0.37 V, 0.49 V differential for about 0.3 µs, and the OTA's input pseudo-resistors conducted. At ±0.3 V servo_hg lost 0.48 to 0.69 dB of gain at slow_cold, and the tt and fast_hot runs at +0.3 V stopped on a c2 rise with "timestep too small" at node xdut.vcm_in (Servo offset bench stops at vos = +300 mV).
 
 ## Cause
 Each edge moves Chp's plate by the difference of the servo outputs, up to 0.75 V. That charge came from Cres through CH_hp alone, in nanoseconds. The opposite charge on Cin comes through the electrode's resistance and CH_in, with a time constant of 100 to 160 ns. The two charges reached the virtual ground at different times, and the difference was the spike.
@@ -20,5 +20,8 @@ Runs of servo_hg with the resistor in (schematic servo, bias, CMFB and cap_out; 
 
 The tt and fast_hot runs at +0.3 V now run to the end. The largest excursion during an edge is about 30 mV, against half a volt before, and vcm_in moves by less than 0.3 mV. The step 1 µs after the edge stays near 11 mV, because Cres gives up Chp's charge and droops by about Q/Cres until the class-AB stage has refilled it.
 
+## Other electrodes
+The resistor is matched to 10 kΩ a side. The sweep outside CI (Servo sweep, the committed table) shows what is left at other electrodes. With 2 kΩ a side the electrode charge arrives first and the peak excursion grows to 212 mV at slow_cold and 261 mV at tt, and with 20 kΩ the servo's charge arrives first and the peak is 142 to 160 mV. The gain shift stays within 0.52 dB (slow_cold, 20 kΩ, +0.3 V) and the step 1 µs after the edge within 13.1 mV. Three of the 64 runs stopped in a start's pseudo-transient, two of them with the unequal pair of 2 and 20 kΩ at −0.2 V.
+
 ## Noise
-The resistors' white noise reaches the input times Chp/Cin from each side. In ac_hg (build/servo_work/ac_hg1) the two resistors give 0.171 µVrms at tt and 0.174 µVrms at fast_hot over 1 to 200 Hz, and the servo's share rises from 0.462 to 0.492 µVrms at tt and from 0.573 to 0.599 µVrms at fast_hot. The channel's total stays at 0.769 and 0.924 µVrms against 1.0. The share was already over its 0.45 µVrms row (servo-third-cut.md), and the resistor cannot be smaller without the spike returning, because R·Chp is fixed by the input path.
+The resistors' white noise reaches the input times Chp/Cin from each side. In ac_hg (build/servo_work/ac_hg1) the two resistors give 0.171 µVrms at tt and 0.174 µVrms at fast_hot over 1 to 200 Hz, and the servo's share rises from 0.462 to 0.492 µVrms at tt and from 0.573 to 0.599 µVrms at fast_hot. The channel's total stays at 0.769 and 0.924 µVrms against 1.0. The share was already over its 0.45 µVrms row (Servo noise share: third attempt), and the resistor cannot be smaller without the spike returning, because R·Chp is fixed by the input path.
