@@ -55,6 +55,23 @@ The notes `doc/notes/layout-chopper.md`, `layout-cap-array.md` and `layout-ota.m
 
 ## Results
 
+The table below is still from the clean-clone CI run of f824bbf. Since then the circuit and benches have changed as the design review's third round asked (doc/design_review.rst, R19 to R26), and no clean-clone CI run of the new state has finished yet. Figures from single runs of the new state, on the extracted chopper, capacitor array and finger-merged OTA with the other blocks from their schematics:
+
+| row | figure | bench, corner |
+|---|---|---|
+| function | 39.36 dB at tt, 39.27 dB at slow_cold, 39.40 dB at fast_hot | channel (no aid, start in reset) |
+| power_up (own row) | 39.28 dB at slow_cold (39.38 dB at tt) | power_up, from a 0 V supply |
+| power | 17.09 µW in either range | power, tt, from a 0 V supply |
+| cmrr_hg | 106.8 to 115.3 dB over 10 samples | cmrr_hg, tt |
+| cmfb_pm | 50.2° (67.4° in high gain), 49.5° at the ss_bcs crossing | stability, fast_hot, low gain, double injection |
+| servo_offset | 0.006 to 0.121 dB, every corner at ±0.3 V | servo_hg |
+| servo_vg_step | 8.7 to 11.6 mV, peak excursion about 30 mV | servo_hg |
+| servo_margin | 64.0 mV at slow_cold from the measured swing | servo_hg (open, see signoff/pending) |
+| servo_noise | 0.492 µVrms at tt, 0.599 at fast_hot | ac_hg (out of reach) |
+| startup_held | 0.208 µA at slow_cold, core under 1 nA before release | startup_held |
+
+### Previous sign-off
+
 Every figure below is from the sign-off run of the clean-clone CI run of f824bbf (`bash .ci/run` with an empty HOME, 1,362 s on 8 cores, SIGNOFF OPEN) on this machine; a run that stopped gives no figure, and its row says so. The chopper, the capacitor array and the OTA are simulated from their extracted layouts (capacitance only) in every bench, so every figure is on the extracted core with the CMFB, servo, cap_out, bias and logic from their schematics and estimated wire loads; signoff calls such a run "schematic" because the top level is a netlist. Each row names its bench, a deck in `benches/`, and the corner of its worst value. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). The noise is the specification's estimate: a .noise run with the choppers held in phase 1, devices ahead of the demodulator taken at 40 kHz with the π²/8 fold-back and the rest integrated over the band, source resistors noiseless. Gains are least-squares tone fits (`scripts/sine_fit.py`) over windows of 1 to 2.4 ms, with the output's offset and linear drift fitted alongside the tone. The CMRR's common-mode gain is fitted to the difference of two runs from the same start, with and without the common-mode tone, which holds no offset or drift (`doc/notes/cmrr-common-mode-fit.md`).
 
 | row | limit | worst figure | bench, corner | status |
@@ -72,7 +89,7 @@ Every figure below is from the sign-off run of the clean-clone CI run of f824bbf
 | function | 39 to 41 dB | 39.33 dB (39.38 at tt, 39.46 at fast_hot) | channel, slow_cold | met |
 | function_tt | ≤ 1 dB | 0.66 dB | modes, tt | met |
 | loop_pm | ≥ 60° | 90.4° | stability, tt high gain | met |
-| cmfb_pm | ≥ 45° | 85.2° | stability, fast_hot low gain | met |
+| cmfb_pm | ≥ 45° | 85.2° (single voltage injection, which read the loop without its non-dominant pole; see above) | stability, fast_hot low gain | met |
 | servo_pm | ≥ 60° | 90.0° | stability, slow_cold high gain | met |
 | startup | ≥ 0.1 µA | 0.208 µA | startup, slow_cold | met |
 | dr_hg, model_noise | | | model | open: the model is not built yet |
