@@ -126,6 +126,11 @@ FIGURE_HEADS = ["gain shift (dB)", "vg step (mV)", "vg peak (mV)", "ripple (mVpp
                 "margin (mV)", "vcm_in kick (mV)", "run (s)", "result"]
 
 
+def table_head(columns):
+    heads = list(columns) + FIGURE_HEADS
+    return ["| " + " | ".join(heads) + " |", "|---" * len(heads) + "|"]
+
+
 def write(runs, samples, missing):
     corners = {"slow_cold": 0, "tt": 1, "fast_hot": 2}
     runs.sort(key=lambda run: (corners.get(run["corner"], 9),
@@ -144,8 +149,7 @@ def write(runs, samples, missing):
         "figure for the rows it did not reach. The table is written by "
         "`make -f sweeps/servo.mk servo-sweep`.",
         "",
-        "| corner | electrodes (kOhm) | vos (V) | " + " | ".join(FIGURE_HEADS) + " |",
-        "|---" * (3 + len(FIGURE_HEADS)) + "|",
+        *table_head(["corner", "electrodes (kOhm)", "vos (V)"]),
     ]
     for run in runs:
         lines.append(row(run, [run["corner"], electrodes(run["params"]), run["params"].get("vos", "")]))
@@ -163,8 +167,7 @@ def write(runs, samples, missing):
             "electrodes of 10 kOhm a side. Each sample draws the mismatch of every device, "
             "the swing copy's included.",
             "",
-            "| sample | " + " | ".join(FIGURE_HEADS) + " |",
-            "|---" * (1 + len(FIGURE_HEADS)) + "|",
+            *table_head(["sample"]),
         ]
         for run in samples:
             lines.append(row(run, [run["sample"] or ""]))
