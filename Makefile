@@ -17,6 +17,8 @@ all: netlists logic layout
 include layout/layout.mk
 include crossings/crossings.mk
 include sweeps/servo.mk
+include model/model.mk
+include sweeps/datasheet.mk
 
 # the crossings run on the built netlists and layout
 crossings: all

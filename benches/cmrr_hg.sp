@@ -25,24 +25,45 @@ xdut vdd vss inp inn outp outn outp outn outp outn vcmfb vcmfb
 
 .control
 * A 2 ms pseudo-transient settles the nanoampere reference nodes wherever
-* the true operating point fails.
-optran 1 1 1 1u 2m 0
+* the true operating point fails. Its sources ramp over 100 us: from a
+* standing start the pseudo-transient of one sample stopped on "timestep
+* too small" with the drawn OTA's merged netlist.
+optran 1 1 1 1u 2m 100u
 save v(outp) v(outn) v(sp) v(sn) v(inp) v(inn)
 
 * SEARCH
 * Figures are kept in shell variables, because every tran makes a new plot.
+* A sample's start can put the output on a rail, where its mean says only
+* the sign, so a railed run moves the servo start by a whole linear range
+* (1.2 V over the servo's gain). The search stops once the mean is within
+* 50 mV, after four runs at most. Every run ends in a reset, because a
+* transient that follows another without one starts Newton from the last
+* point and can settle elsewhere.
 set hp = 0
 set servo_gain = 40
-repeat 2
+repeat 4
   tran 0.5u 0.5m 0 0.5u
   let vo = v(outp) - v(outn)
   meas tran odc avg vo from=0.25m to=0.5m
-  let next = $hp - odc/$servo_gain
+  let step = -odc/$servo_gain
+  if abs(odc) gt 0.9
+    let step = -1.2/$servo_gain*odc/abs(odc)
+  end
+  let settled = abs(odc) lt 0.05
+  if settled
+    let step = 0
+  end
+  let next = $hp + step
   set hp = "$&next"
+  set settled = "$&settled"
   alterparam hpset = $hp
   reset
+  if $settled
+    break
+  end
 end
 echo "hp_v = $hp"
+echo "settled = $settled"
 
 * RUNS
 * Three runs from the searched start: no tone, the differential tone, and

@@ -54,20 +54,6 @@ shpp hppop xdut.hpp open 0 opsw
 shpn hpnop xdut.hpn open 0 opsw
 .model opsw sw vt=0.5 vh=0 ron=1k roff=1e18
 
-* SWING COPY
-* An unloaded servo on a bias block of its own, apart from the channel. A
-* bench loop drives its integrating nodes apart around the reference
-* follower's level so that its differential output follows vswing. Each
-* output's limits are where its incremental gain from xa - xb has fallen to
-* half of the centre's.
-xswbias vdd vss swib_ota swib_cmfb swib swvcm_in swvcm_out swvmid bias
-xswing vdd vss swrst swvcm_out swvcm_out swhpp swhpn swvcm_out swvmid swib servo
-vswrst swrst 0 0
-vswing swtarget 0 0
-bswdrive swdrive 0 v = 0.05*tanh(0.5*(v(xswing.cresp) - v(xswing.cresn) - v(swtarget)))
-bswp xswing.sump 0 v = v(xswing.l1r) + v(swdrive)
-bswn xswing.sumn 0 v = v(xswing.l1r) - v(swdrive)
-
 .control
 * A 2 ms pseudo-transient settles the nanoampere reference nodes wherever
 * the true operating point fails.
@@ -76,53 +62,6 @@ alter rsp = relp_set
 alter rsn = reln_set
 save v(outp) v(outn) v(sp) v(sn) v(xdut.vip) v(xdut.vin)
 save v(xdut.xservo.cresp) v(xdut.xservo.cresn) v(xdut.vcm_in)
-save v(xswing.cresp) v(xswing.cresn) v(xswing.xa) v(xswing.xb)
-
-* OUTPUT STAGE SWING
-* The sweep solves the channel too, and a point that fails Newton falls back
-* to the 2 ms pseudo-transient of the whole channel, so Newton gets 500
-* iterations a point. gmin stays at 1e-15: at 1e-12 the copy's sense nodes
-* at slow_cold move and the swing reads 0.19 to 0.85 V instead of 0.10 to
-* 1.0 V.
-option itl2=500
-dc vswing -1.2 1.2 0.01
-let xd = v(xswing.xa) - v(xswing.xb)
-let gain_p = deriv(v(xswing.cresp))/deriv(xd)
-let gain_n = -deriv(v(xswing.cresn))/deriv(xd)
-let centre_p = 1e30
-let centre_n = 1e30
-meas dc centre_p find gain_p at=0
-meas dc centre_n find gain_n at=0
-let swing_ok = (centre_p gt 0) & (centre_p lt 1e29) & (centre_n gt 0) & (centre_n lt 1e29)
-let rel_p = gain_p/centre_p
-let rel_n = gain_n/centre_n
-let at_hp = 1e30
-let at_lp = 1e30
-let at_hn = 1e30
-let at_ln = 1e30
-meas dc at_hp when rel_p=0.5 fall=1 from=0
-meas dc at_lp when rel_p=0.5 rise=last to=0
-meas dc at_hn when rel_n=0.5 rise=last to=0
-meas dc at_ln when rel_n=0.5 fall=1 from=0
-let swing_ok = swing_ok & (at_hp lt 1e29) & (at_lp lt 1e29) & (at_hn lt 1e29) & (at_ln lt 1e29)
-let top_p = 1e30
-let bottom_p = 1e30
-let top_n = 1e30
-let bottom_n = 1e30
-if swing_ok
-  meas dc top_p find v(xswing.cresp) at=$&at_hp
-  meas dc bottom_p find v(xswing.cresp) at=$&at_lp
-  meas dc top_n find v(xswing.cresn) at=$&at_hn
-  meas dc bottom_n find v(xswing.cresn) at=$&at_ln
-end
-let swing_ok = swing_ok & (top_p lt 1e29) & (bottom_p lt 1e29)
-let swing_ok = swing_ok & (top_n lt 1e29) & (bottom_n lt 1e29)
-let swing_hi = min(top_p, top_n)
-let swing_lo = max(bottom_p, bottom_n)
-set swing_ok = "$&swing_ok"
-set swing_hi = "$&swing_hi"
-set swing_lo = "$&swing_lo"
-set stage_gain = "$&centre_p"
 
 * SEARCH
 * Figures are kept in shell variables, because every tran makes a new plot.
@@ -247,18 +186,8 @@ let dvo0 = vo0 - {$quiet0_plot}.vo0
 let dvi0 = vi0 - {$quiet0_plot}.vi0
 wrdata wave0.txt dvo0 dvi0
 
-let margin = 1000*min(min($hpp_v, $hpn_v) - $swing_lo, $swing_hi - max($hpp_v, $hpn_v))
-set margin = "$&margin"
-
 * FIGURES
 * A measure that failed leaves its figure out, so the row fails.
-if $swing_ok
-  echo "stage_gain = $stage_gain"
-  echo "swing_hi_v = $swing_hi"
-  echo "swing_lo_v = $swing_lo"
-else
-  echo "servo_hg: no output-stage swing from the sweep"
-end
 if $vg_ok
   echo "vg_step_mv = $vg_step"
   echo "vg_peak_mv = $vg_peak"
@@ -269,12 +198,9 @@ end
 if $cm_ok
   echo "vcm_in_kick_mv = $vcm_in_kick"
 end
-if $hp_ok
+if $hp_ok & $search_ok
   echo "hpp_v = $hpp_v"
   echo "hpn_v = $hpn_v"
-  if $swing_ok & $search_ok
-    echo "servo_margin_mv = $margin"
-  end
 end
 .endc
 .end

@@ -232,9 +232,10 @@ covers it. Benches are named as in ``signoff/phachop.toml``.
        during an edge (about 30 mV), the step 1 µs after it, the output's
        40 kHz ripple and vcm_in's kick, and every corner's run at ±0.3 V
        runs to its end. The resistors add 0.171 µVrms at tt to the servo's
-       noise share, which stays over its row (servo_noise, pending). The
-       output ripple with offset (about 40 to 53 mVpp) is printed and has
-       no limit yet.
+       noise share, which stays over its row (servo_noise, pending), and
+       take low-gain THD at slow_cold from −78 to −65 dB, inside its −60 dB
+       row (doc/notes/thd-charge-path.md). The output ripple with offset
+       (about 40 to 53 mVpp) is printed and has no limit yet.
      - ``servo_hg`` at every corner and both signs; ``make servo-sweep``
        over electrode resistances and unequal sides, outside CI
    * - R20
@@ -287,9 +288,10 @@ covers it. Benches are named as in ``signoff/phachop.toml``.
      - servo_margin was a fixed sum at 1.1 V, 25 mV by construction, and
        the servo's output common mode came from a 0.5 × 1 µm pair.
      - medium
-     - The margin is taken from an unloaded copy of the servo in the same
-       bench, as the settled outputs' distance from where the class-AB
-       stage's incremental gain has halved (0.098 to 0.995 V at slow_cold).
+     - The margin is taken from an unloaded copy of the servo, run in a deck
+       of its own at the same corner, as the settled outputs' distance from
+       where the class-AB stage's incremental gain has halved (0.097 to
+       0.997 V at slow_cold, margin 65.4 mV there).
        The common-mode pair is 2 × 4 µm, with wider sense diodes so that its
        gate current does not move the level (doc/notes/servo-margin-swing.md).
      - ``servo_hg`` at every corner and both signs; three fixed-seed

@@ -22,12 +22,22 @@ class TableError(Exception):
 # RUN FOLDERS
 def read_run(folder):
     """Corner, parameters, seed, figures, stop and seconds of one servo_hg run."""
-    deck = folder / "run.sp"
-    log = folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise TableError(f"{folder}: no run.sp or run.log")
+    # A command bench's run leaves signoff's header and its decks' logs; a
+    # deck bench's, its deck and log.
+    if (folder / "command.log").is_file():
+        deck = folder / "header.spice"
+        logs = [folder / "channel.log", folder / "swing.log", folder / "command.log"]
+        if not deck.is_file() or not logs[0].is_file():
+            raise TableError(f"{folder}: no header.spice or channel.log")
+        channel = (folder / "channel.sp").read_text().splitlines()
+        title = channel[0] if channel else ""
+    else:
+        deck = folder / "run.sp"
+        logs = [folder / "run.log", folder / "post.log"]
+        if not deck.is_file() or not logs[0].is_file():
+            raise TableError(f"{folder}: no run.sp or run.log")
+        title = deck.read_text().splitlines()[0]
     lines = deck.read_text().splitlines()
-    title = lines[0] if lines else ""
     corner = re.match(r"(.+?)(?:_(?:vos|relp|reln|sample)_.*)?$", folder.name).group(1)
     params = {}
     seed = None
@@ -38,10 +48,7 @@ def read_run(folder):
         if seed_match and line.startswith(".option"):
             seed = seed_match.group(1)
     figures = {}
-    texts = [log.read_text(errors="replace")]
-    post = folder / "post.log"
-    if post.is_file():
-        texts.append(post.read_text(errors="replace"))
+    texts = [path.read_text(errors="replace") for path in logs if path.is_file()]
     for text in texts:
         for line in text.splitlines():
             match = FIGURE_LINE.match(line.strip())
@@ -56,7 +63,7 @@ def read_run(folder):
         if "Transient op failed" in line:
             stop = "a start's pseudo-transient stops (timestep too small)"
             break
-    ends = [path.stat().st_mtime for path in (log, post) if path.is_file()]
+    ends = [path.stat().st_mtime for path in logs if path.is_file()]
     seconds = max(ends) - deck.stat().st_mtime
     sample = folder.name.split("_sample_")[1] if "_sample_" in folder.name else None
     return {"corner": corner, "params": params, "seed": seed, "sample": sample,

@@ -158,16 +158,28 @@ rsumn_start xdut.xservo.sumn svref {held_r} noisy=0
 .param held_ns104=0 held_ns105=0 held_ns106=0 held_ns107=0 held_ns108=0 held_ns109=0
 .param held_ns110=0 held_ns111=0 held_ns112=0 held_ns113=0
 
+* RESET BUFFER AND SERVO OUTPUT STAGE
+.nodeset v(xdut.xota.buffer_dio)={held_ns114}
+.nodeset v(xdut.xota.buffer_out)={held_ns115}
+.nodeset v(xdut.xota.buffer_tail)={held_ns116}
+.nodeset v(xdut.xota.rstb)={held_ns117}
+.nodeset v(xdut.xota.vreset)={held_ns118}
+.nodeset v(xdut.xservo.cresn)={held_ns119}
+.nodeset v(xdut.xservo.cresp)={held_ns120}
+.param held_ns114=0 held_ns115=0 held_ns116=0 held_ns117=0 held_ns118=0 held_ns119=0 held_ns120=0
+
 .control
 * FIRST PASS
-* The pseudo-transient starts the circuit from zero with 1 us steps and the
-* transient carries it on for 20 s. At slow_cold the servo outputs end the
+* The pseudo-transient starts the circuit from zero with 1 us steps, its
+* sources ramped over 100 us, and the transient carries it on for 20 s.
+* Without the ramp the start stopped on "timestep too small" at tt in high
+* gain with the drawn OTA's merged netlist. At slow_cold the servo outputs end the
 * 2 ms 3 mV short of their level and settle within about 2 s, paced by the
 * leakage at the common-mode sense node cms. The .nodeset values stay at 0
 * until the second pass, because ngspice starts the pseudo-transient from
 * them: half-supply values gave a NaN start at ff_hot_low and a collapsed
 * step at slow_cold.
-optran 0 0 0 1u 2m 0
+optran 0 0 0 1u 2m 100u
 tran 20m 20
 let held_last = length(time) - 1
 
@@ -195,6 +207,8 @@ set held_nodes = ( $held_nodes xdut.xservo.xb xdut.xservo.za xdut.xservo.zb xdut
 set held_nodes = ( $held_nodes xdut.xservo.pran4 xdut.xservo.pran5 xdut.xservo.prap1 xdut.xservo.prap2 xdut.xservo.prap3 xdut.xservo.prap4 )
 set held_nodes = ( $held_nodes xdut.xservo.prap5 xdut.xservo.prbn1 xdut.xservo.prbn2 xdut.xservo.prbn3 xdut.xservo.prbn4 xdut.xservo.prbn5 )
 set held_nodes = ( $held_nodes xdut.xservo.prbp1 xdut.xservo.prbp2 xdut.xservo.prbp3 xdut.xservo.prbp4 xdut.xservo.prbp5 )
+set held_nodes = ( $held_nodes xdut.xota.buffer_dio xdut.xota.buffer_out xdut.xota.buffer_tail xdut.xota.rstb )
+set held_nodes = ( $held_nodes xdut.xota.vreset xdut.xservo.cresn xdut.xservo.cresp )
 let held_k = 1
 foreach node $held_nodes
   let held_v = v($node)[held_last]

@@ -1,0 +1,2 @@
+module chop_ctrl;
+endmodule

@@ -145,3 +145,12 @@ Two changes would make the cmrr_hg search read the channel's own start: hold xa 
 
 ### Running it again
 The deck `benches/offset_budget.sp` runs in a folder that holds `cells.spice`, a `corner.inc` with the kit's libraries, the options and vdd, and a `.spiceinit` that loads the kit's OSDI models and puts the repository on ngspice's sourcepath. There, `ngspice -b <repository>/benches/offset_budget.sp` prints the unstepped first odc. `scripts/offset_budget.py` writes those files and the decks of each command. Its steps command fails when a step's transient stops and the opposite step stops too, when a log lacks a step or reads back another value than it set, and when the unstepped offset differs between batches. The steps run takes about 30 minutes, two transients at a time.
+
+## Railed starts and sample 6
+In the clean-clone CI run of 0ebc017, five of the ten samples started with the output on a rail (a first odc of ±0.9 to ±1.1 V), against −152 to +324 mV when this note was first written. Two searches of odc over 40 could not bring such a sample back, so sample 2 read 70.7 dB and sample 6 52.7 dB with gains of 37.1 and 26.5 dB, and sample 1 lost its start ("timestep too small"). That run reported the row as an error and not as these two misses.
+
+- The start's pseudo-transient now ramps its sources over 100 µs, which gives sample 1 its start.
+- A railed search run moves the servo start by a whole linear range (1.2 V over 40), and the search runs until the mean is within 50 mV, four runs at most. Each run ends in a reset. Without it the measured runs of samples 4 and 5 followed a search run directly, started from another point and read 34.0 and 42.7 dB of gain (build/coord/cmrr10d).
+- A start with the OTA's inputs and outputs both held balanced, instead of the loop closed through the outputs, railed seven of the ten samples (build/coord/cmrr10c) and was dropped.
+
+With the search (build/coord/cmrr10e, seeds 1 to 10 at tt) nine samples read 93.8 to 110.4 dB. Sample 6 reads 69.6 dB with 38.5 dB of gain, after its search ended 31 mV from zero with hp_v = 75.7 mV, the largest of the ten. In a copy of its run with the quiet run's output printed (build/coord/s6), the output's mean is −19 mV and its 40 kHz ripple spans −125 to +82 mV, against 2.7 to 12.9 mV in sample 9 (build/coord/s9). Its common-mode response is a 200 Hz tone of 1.4 mV for the 50 mV common-mode input, with 1.6 mVpp of ripple residue, so the miss is a baseband conversion and not a fit of the ripple. Why this sample's chopped offset is so large, and how the common mode converts through it, is not found yet; cmrr_hg stands in signoff/pending.

@@ -4,7 +4,7 @@
 servo_margin took the settled servo outputs against a fixed 0.15 V inside either rail. At 1.1 V that is 0.55 − 0.15 − 0.375 = 25 mV whatever the class-AB stage can do, so the row read 25.29 mV at slow_cold by construction. With the charge-path resistor in (Servo charge at the chopper edges) the settled outputs moved out, and the same sum fell to 23.2 mV. The output common mode was set by a pair of 0.5 × 1 µm, about 5.5 mV sigma a device by the kit's 3.9 mV·µm, and no servo bench ran mismatch samples.
 
 ## Swing
-servo_hg now carries an unloaded copy of the servo on a bias block of its own. A bench loop drives the copy's integrating nodes apart around its reference follower so that its differential output follows a swept source, and a DC sweep reads each output's incremental gain from xa − xb. An output's limit is where that gain has fallen to half of its value at the centre. The margin is the smaller distance of the settled outputs (cresp, cresn, averaged over the measured run) from those limits.
+servo_hg now runs an unloaded copy of the servo on a bias block of its own, in a deck apart from the channel's (the note Servo bench run time). A bench loop drives the copy's integrating nodes apart around its reference follower so that its differential output follows a swept source, and a DC sweep reads each output's incremental gain from xa − xb. An output's limit is where that gain has fallen to half of its value at the centre. The margin is the smaller distance of the settled outputs (cresp, cresn, averaged over the measured run) from those limits.
 
 | corner | supply (V) | swing (V) | settled outputs at vos = +0.3 V (V) | margin (mV) |
 |---|---|---|---|---|
@@ -27,3 +27,5 @@ The wider diodes load the outputs at fast_hot and take about 7 mV off each end o
 
 ## Status
 The three fixed-seed samples at slow_cold (vos = +0.3 V) in the Servo sweep give gain shifts of 0.084 to 0.088 dB and steps of 10.9 to 12.5 mV, but their margins were taken at gmin 1e-12 and are not valid (see that table's caveat). servo_hg has not yet been rerun for them with the swing at gmin 1e-15.
+
+With the copy in its own deck, every corner's run at ±0.3 V gives its margin: 65.4 mV at slow_cold, 111.7 mV at tt and 128.3 mV at fast_hot (runs build/coord/shg6_*, the note Servo bench run time).
