@@ -24,4 +24,4 @@ model-records:
 	$(MAKE) -f model/model.mk model-records-table
 
 model-records-table:
-	-$(PYTHON) model/records.py --runs $(MODEL_DIR) --out doc/model_records.md $(MODEL_CORNERS)
+	$(PYTHON) model/records.py --runs $(MODEL_DIR) --out doc/model_records.md $(MODEL_CORNERS)

@@ -242,6 +242,8 @@ vrst rst 0 0
 * The inputs sit u either side of vcm_out and the outputs at the full range
 * around vmid. Each integrating node is held at the reference follower's
 * level through a 0 V source, whose current is the node's net current.
+* The deck keeps the project's reltol: 1e-6 left the same 30 fA residue on
+* those currents and stopped the seeded start at slow_cold.
 vu u 0 0
 bsp sp 0 v = v(vcm_out) + v(u)
 bsn sn 0 v = v(vcm_out) - v(u)
@@ -431,8 +433,11 @@ def read_point(path):
             name = name[2:-1]
         elif "(" in name:
             continue
-        if "#" not in name and len(values) == 1 and math.isfinite(float(values[0])):
-            point[name] = float(values[0])
+        if "#" in name:
+            continue
+        if len(values) != 1 or not math.isfinite(float(values[0])):
+            raise BenchError(f"{path}: no finite operating point at {name}")
+        point[name] = float(values[0])
     if not point:
         raise BenchError(f"{path}: no node voltage")
     return point

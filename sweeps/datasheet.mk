@@ -9,14 +9,14 @@ DATASHEET_DIR := build/datasheet
 datasheet-runs:
 	@mkdir -p $(DATASHEET_DIR)
 	@for corner in $(DATASHEET_CORNERS); do \
-	  for bench in zin_diff zin_cm; do \
+	  for bench in zin_diff zin_cm ripple; do \
 	    echo "$$bench $$corner"; \
 	    signoff sim sweeps/datasheet.toml $$bench --corner $$corner \
 	      --out $(DATASHEET_DIR)/$${bench}_$$corner > $(DATASHEET_DIR)/$${bench}_$$corner.log 2>&1 \
 	      || echo "$$bench $$corner failed, see $(DATASHEET_DIR)/$${bench}_$$corner.log"; \
 	  done; \
 	done
-	@cat $(DATASHEET_DIR)/*.log | grep -E "^zin_(diff|cm) "
+	@cat $(DATASHEET_DIR)/*.log | grep -E "^(zin_diff|zin_cm|ripple) "
 
 # The curves from the committed model records (needs matplotlib).
 datasheet-plots:

@@ -243,3 +243,52 @@ def test_table_reader_refuses_garbage(tmp_path):
         model_bench.read_table(tmp_path / "absent.txt", ["v-sweep", "current"])
     with pytest.raises(model_bench.BenchError, match="no figure"):
         model_bench.figures("c_ota = 1e-12\n", ["c_ota", "ron_in"])
+
+
+# SEEDS
+SEED_POINT = {"vdd": 1.2, "op": 0.61, "on": 0.59, "vcm": 0.55, "xdut.ib_ota": 0.7, "xdut.ib_servo": 0.8,
+              "xdut.vcm_in": 0.25, "xdut.vcm_out": 0.6, "xdut.vin": 0.26, "xdut.xbias.nb": 0.5, "xdut.xota.tail": 0.3,
+              "xdut.xota.xm1.1": 9.0, "xdut.xcmfb.sum": 0.4, "xdut.xchin.q": 0.1}
+SEED_CELLS = {"bias", "chopper", "ota", "cmfb"}
+
+
+def seed_lines():
+    bench = (CASES / "seed_bench.sp").read_text()
+    block = (CASES / "seed_block.sp").read_text()
+    text = model_bench.seeds(block, SEED_CELLS, model_bench.channel_nets(bench, SEED_CELLS), SEED_POINT)
+    return dict(line[len(".nodeset v("):].split(")=") for line in text.split("\n") if line)
+
+
+def test_channel_nets_follow_the_ports():
+    nets = model_bench.channel_nets((CASES / "seed_bench.sp").read_text(), SEED_CELLS)
+    # A cell that the core holds twice has no single instance to seed from.
+    assert set(nets) == {"bias", "ota", "cmfb"}
+    name, ota = nets["ota"]
+    assert name == "xdut.xota"
+    assert ota[2:8] == ["xdut.vip", "xdut.vin", "op", "on", "vcm", "xdut.d1"]
+    assert nets["cmfb"][1][5] == "vcm"
+
+
+def test_seeds_by_hand():
+    found = {node: float(value) for node, value in seed_lines().items()}
+    assert found == {"xbiash.nb": 0.5, "xotah.tail": 0.3, "ib_otah": 0.7, "vcm_inh": 0.25, "vcm_outh": 0.6,
+                     "cmfh": 0.55, "onh": 0.59, "inh": 0.26}
+
+
+def test_seeds_need_the_core_and_a_point():
+    block = (CASES / "seed_block.sp").read_text()
+    with pytest.raises(model_bench.BenchError, match="no channel core"):
+        model_bench.channel_nets(block, SEED_CELLS)
+    nets = model_bench.channel_nets((CASES / "seed_bench.sp").read_text(), SEED_CELLS)
+    with pytest.raises(model_bench.BenchError, match="no block node"):
+        model_bench.seeds(block, SEED_CELLS, nets, {"vdd": 1.2})
+
+
+def test_channel_point_reader():
+    assert model_bench.read_point(CASES / "channel_op.txt") == {"vdd": 1.2, "xdut.xota.tail": 0.3, "xdut.vcm_in": 0.25}
+    with pytest.raises(model_bench.noise_groups.NoiseError):
+        model_bench.read_point(CASES / "channel_op_short.txt")
+    with pytest.raises(model_bench.BenchError, match="xdut.xota.tail"):
+        model_bench.read_point(CASES / "channel_op_nan.txt")
+    with pytest.raises(model_bench.noise_groups.NoiseError):
+        model_bench.read_point(CASES / "absent.raw")

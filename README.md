@@ -29,7 +29,7 @@ The closed-loop gain is Cin/Cfb, and the OTA's gm against Cout sets the bandwidt
 | outp, outn | out | differential output around vcm_out, 2 pF a side |
 | ph1, ph2 | in | 40 kHz two-phase non-overlapping clock |
 | hg | in | 1 selects 40 dB, 0 selects 26 dB |
-| rst_n | in | active low, clears the servo integrator and forces 40 dB |
+| rst_n | in | active low, clears the servo integrator, ties the OTA inputs to their common mode and forces 40 dB |
 
 ## Departures from the specification
 
@@ -43,7 +43,7 @@ The core is drawn: the three choppers, the capacitor array and the OTA with its 
 |---|---|---|---|---|
 | chopper | `layout/chopper.tcl` | 16.2 × 14.7 µm | four identical switch strips, each with a half-size dummy finger | `signoff/chopper.toml`, worst Ron of an input switch |
 | capacitor array | `layout/cap_array.tcl` | 264.1 × 199.0 µm | Cin and Chp rows of both sides interleaved about the centre, Cfb and Cfb_lg in the two centre rows, a ring of dummy units, grounded shields between the feedback tracks | `signoff/cap_array.toml`, high-gain ratio error |
-| OTA with demodulator | `layout/ota.tcl` | 268.7 × 380.4 µm | input pair in A B B A units of two fingers in one well, sinks and tops interdigitated row by row with end dummies, every finger as wide as the schematic's w/ng, a grounded column between the input and output trunks | `signoff/ota.toml`, input-referred noise at 40 kHz |
+| OTA with demodulator | `layout/ota.tcl` | 272.5 × 419.5 µm | input pair in A B B A units of two fingers in one well, sinks and tops interdigitated row by row with end dummies, every finger as wide as the schematic's w/ng, a grounded column between the input and output trunks | `signoff/ota.toml`, input-referred noise at 40 kHz |
 
 The notes `doc/notes/layout-chopper.md`, `layout-cap-array.md` and `layout-ota.md` give the floorplans and the wiring capacitance of the sensitive nodes. `signoff/chopper.toml` also carries the planted layout fault, a switch path drawn on the wrong phase, which LVS catches.
 
@@ -51,7 +51,7 @@ The notes `doc/notes/layout-chopper.md`, `layout-cap-array.md` and `layout-ota.m
 
 ![capacitor array layout, 264.1 x 199.0 µm](doc/img/cap_array_layout.png)
 
-![OTA layout, 268.7 x 380.4 µm](doc/img/ota_layout.png)
+![OTA layout, 272.5 x 419.5 µm](doc/img/ota_layout.png)
 
 ## Results
 
@@ -109,7 +109,16 @@ The THD bench also prints the output common-mode error at the tone's peaks (3.0 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. `signoff/phachop.toml` includes the locked rows of the specification (`signoff/phachop.limits.toml`, never edited) and adds the benches, the design-review rows and the planted circuit faults. `signoff/chopper.toml`, `signoff/cap_array.toml` and `signoff/ota.toml` check each drawn block alone (DRC, LVS, extraction and one row at every corner); the chopper's carries a planted layout fault.
+The project needs `signoff`, the sign-off tool installed on the machine. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. `signoff/phachop.toml` includes the locked rows of the specification (`signoff/phachop.limits.toml`, never edited) and adds the benches, the design-review rows and the planted faults. `signoff/chopper.toml`, `signoff/cap_array.toml` and `signoff/ota.toml` check each drawn block alone (DRC, LVS, extraction and one row at every corner); the chopper's carries a planted layout fault.
+
+Besides the transistor benches, three benches are commands:
+- `model` (`scripts/model_bench.py`) simulates the blocks at the corner, runs the model (`model/phachop_model.py`) and the transistors' noise estimate beside it, and prints the dynamic range and the noise match.
+- `logic` (`scripts/logic_bench.py`) runs chop_ctrl's self-checking Icarus testbench and reset test (`tests/logic/chop_ctrl_tb.sv`) on the RTL and the synthesised netlist.
+- `flow` (`scripts/flow.sh`) takes chop_ctrl through the kit's stock OpenROAD flow (`flow/`) and times the routed block at the slow and fast Liberty corners with a 5 % derate.
+
+`servo_hg` is a command too (`scripts/servo_hg.py`): it runs the output stage's swing and the channel as two decks at the same corner.
+
+The planted faults are a wrong demodulator phase and swapped range controls in the circuit, C_int units a decade small in the servo (caught by the model's dynamic range), the range synchroniser's polarity in the logic, and the chopper's layout fault.
 
 The main job, the whole channel with its logic amplifying a 100 Hz tone from reset release, at the typical corner:
 
@@ -118,6 +127,8 @@ The main job, the whole channel with its logic amplifying a 100 Hz tone from res
 The tests, which build everything from source, run the scripts' tests and the whole sign-off on every configuration, and print the pending list (this is what CI runs):
 
     make check
+
+Outside CI, `make crossings`, `make servo-sweep`, `make model-records` and `make datasheet-runs` write the records in `doc/`, and `make datasheet-plots` draws the datasheet's curves from the model records (it needs matplotlib).
 
 ## Layout of the repository
 
@@ -128,10 +139,12 @@ The tests, which build everything from source, run the scripts' tests and the wh
 | `rtl/chop_ctrl.sv` | chopper phases and the range and reset synchronisers |
 | `benches/` | ngspice decks of every row, with shared stimulus in `benches/lib/` |
 | `layout/` | Magic Tcl scripts of the drawn blocks (chopper, capacitor array, OTA) and their make rules |
-| `scripts/` | synthesis to kit cells, the noise-group estimate, the tone fit, the area estimate, the layout picture |
-| `crossings/` | the crossings run (`make crossings`), outside CI, and the script that writes `doc/crossings.md` |
-| `tests/` | tests of the scripts, their cases, and the planted faults |
-| `doc/` | design review table, the crossings record, pictures and notes on every design failure met |
+| `model/` | the channel's Python model and its record runs |
+| `flow/` | chop_ctrl's OpenROAD configuration and constraints |
+| `scripts/` | synthesis to kit cells, the command benches, the noise-group estimate, the tone fit, the area estimate, the pictures |
+| `crossings/`, `sweeps/` | runs outside CI: the crossings, the servo sweep, the datasheet's impedance and ripple runs |
+| `tests/` | tests of the scripts and the model, the logic testbench, their cases, and the planted faults |
+| `doc/` | datasheet, design review table, records, pictures and notes on every design failure met |
 
 ## Simulation time
 
@@ -139,4 +152,4 @@ The transient benches run with tmax 0.5 µs and reltol 1e-3, over windows of 1 t
 
 ## Area
 
-`make area` adds the drawn blocks as laid out to an estimate of the rest from the schematic devices, with a margin round each, and the logic from synthesis. The drawn core measures 0.155 mm²: the OTA 268.7 by 380.4 µm, the capacitor array 264.1 by 199.0 µm and three choppers of 16.2 by 14.65 µm. The estimate of the rest is 0.486 mm², of which 0.357 mm² is MIM (the servo's C_int and Cres and cap_out), 0.104 mm² transistors (mostly the servo's large-area input pair and loads) and 0.025 mm² resistors (the 21 MΩ vmid divider). The logic adds 330 µm² of kit cells. The total, 0.64 mm², is well over the plan's 0.13 to 0.15 mm². The servo's 100 pF integrating capacitors and 92 pF reservoirs a side set most of the estimate, and the OTA came out six times its schematic estimate, because its L = 60 µm tops, its 40 µm booster fingers and two wiring channels a row set its size.
+`make area` adds the drawn blocks as laid out to an estimate of the rest from the schematic devices, with a margin round each, and the logic from synthesis. The drawn core measures 0.168 mm²: the OTA 272.5 by 419.5 µm, the capacitor array 264.1 by 199.0 µm and three choppers of 16.2 by 14.65 µm. The estimate of the rest is 0.487 mm², of which 0.357 mm² is MIM (the servo's C_int and Cres and cap_out), 0.104 mm² transistors (mostly the servo's large-area input pair and loads) and 0.025 mm² resistors (the 21 MΩ vmid divider). The logic adds 330 µm² of kit cells. The total, 0.654 mm² (`make area` at ebfd5c2), is well over the plan's 0.13 to 0.15 mm². The servo's 100 pF integrating capacitors and 92 pF reservoirs a side set most of the estimate, and the OTA came out six times its schematic estimate, because its L = 60 µm tops, its 40 µm booster fingers and two wiring channels a row set its size.

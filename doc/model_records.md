@@ -6,26 +6,26 @@ Written by `make model-records` from the block parameters that the model bench s
 
 | range | tone | peak input (mV) | THD (dB) |
 |---|---|---|---|
-| hg | 200 Hz | 1 | -122.3 |
+| hg | 200 Hz | 1 | -122.2 |
 | hg | 200 Hz | 2 | -111.0 |
 | hg | 200 Hz | 4 | -97.8 |
 | hg | 200 Hz | 6 | -87.0 |
 | hg | 200 Hz | 7 | -72.5 |
 | hg | 200 Hz | 8 | -34.4 |
 | hg | 200 Hz | 10 | -22.9 |
-| lg | 1000 Hz | 5 | -135.9 |
+| lg | 1000 Hz | 5 | -135.8 |
 | lg | 1000 Hz | 10 | -124.6 |
-| lg | 1000 Hz | 20 | -111.4 |
-| lg | 1000 Hz | 30 | -100.5 |
+| lg | 1000 Hz | 20 | -107.2 |
+| lg | 1000 Hz | 30 | -99.0 |
 | lg | 1000 Hz | 35 | -85.5 |
 | lg | 1000 Hz | 40 | -42.0 |
 | lg | 1000 Hz | 50 | -29.7 |
 
 | frequency (Hz) | high gain (dB) | low gain (dB) |
 |---|---|---|
-| 0.1 | 30.99 | 24.90 |
-| 0.3 | 37.49 | 25.82 |
-| 1 | 39.67 | 25.94 |
+| 0.1 | 31.29 | 24.97 |
+| 0.3 | 37.64 | 25.83 |
+| 1 | 39.69 | 25.94 |
 | 3 | 39.93 | 25.95 |
 | 10 | 39.96 | 25.95 |
 | 100 | 39.95 | 25.95 |
@@ -37,45 +37,88 @@ Written by `make model-records` from the block parameters that the model bench s
 
 | frequency (Hz) | input noise, high gain (nV/rtHz) |
 |---|---|
-| 1 | 301.3 |
-| 3 | 130.0 |
-| 10 | 70.2 |
-| 30 | 53.0 |
+| 1 | 297.7 |
+| 3 | 129.1 |
+| 10 | 70.0 |
+| 30 | 52.9 |
 | 100 | 46.9 |
 | 200 | 45.6 |
 
 | offset (mV) | slew current (fA) | recovery (s) |
 |---|---|---|
-| +300 | 258 | 141.1 |
-| -300 | 244 | 149.4 |
+| +300 | 252 | 144.6 |
+| -300 | 231 | 157.9 |
 
 ## slow_cold
 
-No record: `model_bench: ota_curves: ngspice exit -9: Note: Transient op finished successfully (see build/model_records/slow_cold/spec/model_record/slow_cold/model/ota_curves/deck.log)`
+| range | tone | peak input (mV) | THD (dB) |
+|---|---|---|---|
+| hg | 200 Hz | 1 | -116.3 |
+| hg | 200 Hz | 2 | -104.6 |
+| hg | 200 Hz | 4 | -91.1 |
+| hg | 200 Hz | 6 | -74.2 |
+| hg | 200 Hz | 7 | -47.0 |
+| hg | 200 Hz | 8 | -29.8 |
+| hg | 200 Hz | 10 | -23.0 |
+| lg | 1000 Hz | 5 | -129.6 |
+| lg | 1000 Hz | 10 | -118.0 |
+| lg | 1000 Hz | 20 | -104.5 |
+| lg | 1000 Hz | 30 | -87.3 |
+| lg | 1000 Hz | 35 | -54.5 |
+| lg | 1000 Hz | 40 | -38.3 |
+| lg | 1000 Hz | 50 | -29.4 |
+
+| frequency (Hz) | high gain (dB) | low gain (dB) |
+|---|---|---|
+| 0.1 | 32.82 | 25.29 |
+| 0.3 | 38.31 | 25.88 |
+| 1 | 39.79 | 25.95 |
+| 3 | 39.95 | 25.96 |
+| 10 | 39.96 | 25.96 |
+| 100 | 39.95 | 25.96 |
+| 200 | 39.88 | 25.96 |
+| 1000 | 38.27 | 25.94 |
+| 3000 | 32.73 | 25.82 |
+| 10000 | 23.10 | 24.60 |
+| 30000 | 13.64 | 19.61 |
+
+| frequency (Hz) | input noise, high gain (nV/rtHz) |
+|---|---|
+| 1 | 249.0 |
+| 3 | 115.7 |
+| 10 | 67.5 |
+| 30 | 53.0 |
+| 100 | 47.7 |
+| 200 | 46.6 |
+
+| offset (mV) | slew current (fA) | recovery (s) |
+|---|---|---|
+| +300 | 213 | 188.4 |
+| -300 | 213 | 189.1 |
 
 ## fast_hot
 
 | range | tone | peak input (mV) | THD (dB) |
 |---|---|---|---|
-| hg | 200 Hz | 1 | -115.1 |
+| hg | 200 Hz | 1 | -114.8 |
 | hg | 200 Hz | 2 | -104.7 |
 | hg | 200 Hz | 4 | -91.9 |
 | hg | 200 Hz | 6 | -81.6 |
 | hg | 200 Hz | 7 | -72.9 |
 | hg | 200 Hz | 8 | -57.6 |
 | hg | 200 Hz | 10 | -26.4 |
-| lg | 1000 Hz | 5 | -128.8 |
+| lg | 1000 Hz | 5 | -128.5 |
 | lg | 1000 Hz | 10 | -118.4 |
 | lg | 1000 Hz | 20 | -105.6 |
-| lg | 1000 Hz | 30 | -95.3 |
-| lg | 1000 Hz | 35 | -86.5 |
+| lg | 1000 Hz | 30 | -94.1 |
+| lg | 1000 Hz | 35 | -86.3 |
 | lg | 1000 Hz | 40 | -70.5 |
 | lg | 1000 Hz | 50 | -32.3 |
 
 | frequency (Hz) | high gain (dB) | low gain (dB) |
 |---|---|---|
-| 0.1 | 30.13 | 24.67 |
-| 0.3 | 37.04 | 25.78 |
+| 0.1 | 30.19 | 24.68 |
+| 0.3 | 37.07 | 25.78 |
 | 1 | 39.59 | 25.93 |
 | 3 | 39.90 | 25.94 |
 | 10 | 39.94 | 25.94 |
@@ -88,14 +131,14 @@ No record: `model_bench: ota_curves: ngspice exit -9: Note: Transient op finishe
 
 | frequency (Hz) | input noise, high gain (nV/rtHz) |
 |---|---|
-| 1 | 449.3 |
-| 3 | 186.5 |
-| 10 | 91.7 |
+| 1 | 448.7 |
+| 3 | 186.3 |
+| 10 | 91.6 |
 | 30 | 62.1 |
 | 100 | 50.8 |
 | 200 | 48.3 |
 
 | offset (mV) | slew current (fA) | recovery (s) |
 |---|---|---|
-| +300 | 283 | 115.7 |
-| -300 | 272 | 120.6 |
+| +300 | 283 | 115.9 |
+| -300 | 273 | 119.8 |
