@@ -55,57 +55,45 @@ The notes `doc/notes/layout-chopper.md`, `layout-cap-array.md` and `layout-ota.m
 
 ## Results
 
-The table below is still from the clean-clone CI run of f824bbf. Since then the circuit and benches have changed as the design review's third round asked (doc/design_review.rst, R19 to R26), and no clean-clone CI run of the new state has finished yet. Figures from single runs of the new state, on the extracted chopper, capacitor array and finger-merged OTA with the other blocks from their schematics:
-
-| row | figure | bench, corner |
-|---|---|---|
-| function | 39.36 dB at tt, 39.27 dB at slow_cold, 39.40 dB at fast_hot | channel (no aid, start in reset) |
-| power_up (own row) | 39.28 dB at slow_cold (39.38 dB at tt) | power_up, from a 0 V supply |
-| power | 17.09 µW in either range | power, tt, from a 0 V supply |
-| cmrr_hg | 106.8 to 115.3 dB over 10 samples | cmrr_hg, tt |
-| cmfb_pm | 50.2° (67.4° in high gain), 49.5° at the ss_bcs crossing | stability, fast_hot, low gain, double injection |
-| servo_offset | 0.006 to 0.121 dB, every corner at ±0.3 V | servo_hg |
-| servo_vg_step | 8.7 to 11.6 mV, peak excursion about 30 mV | servo_hg |
-| servo_margin | 64.0 mV at slow_cold from the measured swing | servo_hg (open, see signoff/pending) |
-| servo_noise | 0.492 µVrms at tt, 0.599 at fast_hot | ac_hg (out of reach) |
-| startup_held | 0.208 µA at slow_cold, core under 1 nA before release | startup_held |
-
-### Previous sign-off
-
-Every figure below is from the sign-off run of the clean-clone CI run of f824bbf (`bash .ci/run` with an empty HOME, 1,362 s on 8 cores, SIGNOFF OPEN) on this machine; a run that stopped gives no figure, and its row says so. The chopper, the capacitor array and the OTA are simulated from their extracted layouts (capacitance only) in every bench, so every figure is on the extracted core with the CMFB, servo, cap_out, bias and logic from their schematics and estimated wire loads; signoff calls such a run "schematic" because the top level is a netlist. Each row names its bench, a deck in `benches/`, and the corner of its worst value. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). The noise is the specification's estimate: a .noise run with the choppers held in phase 1, devices ahead of the demodulator taken at 40 kHz with the π²/8 fold-back and the rest integrated over the band, source resistors noiseless. Gains are least-squares tone fits (`scripts/sine_fit.py`) over windows of 1 to 2.4 ms, with the output's offset and linear drift fitted alongside the tone. The CMRR's common-mode gain is fitted to the difference of two runs from the same start, with and without the common-mode tone, which holds no offset or drift (`doc/notes/cmrr-common-mode-fit.md`).
+Every figure below is from the sign-off run of the clean-clone CI run of b81dd8a (`bash .ci/run` with an empty HOME, 1,652 s on 8 cores, SIGNOFF OPEN) on this machine. The chopper, the capacitor array and the OTA (its fingers merged, `scripts/merge_fingers.py`) are simulated from their extracted layouts (capacitance only) in every bench, with the CMFB, servo, cap_out, bias and logic from their schematics and estimated wire loads; signoff calls such a run "schematic" because the top level is a netlist. dr_hg and model_noise come from the model, logic_bench from Icarus and the slack rows from the routed logic. Each row names its bench and the corner of its worst value. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). The noise is the specification's estimate: a .noise run with the choppers held in phase 1, devices ahead of the demodulator taken at 40 kHz with the π²/8 fold-back and the rest integrated over the band, source resistors noiseless. Every gain is a least-squares tone fit (`scripts/sine_fit.py`) to the difference of two runs from one start, with and without the tone, and the THD is taken the same way. `doc/datasheet.md` gives the rest of the channel's figures.
 
 | row | limit | worst figure | bench, corner | status |
 |---|---|---|---|---|
-| gain_hg | 39 to 41 dB | 39.22 dB | gain_hg, slow_cold | met |
-| gain_lg | 25 to 27 dB | 25.43 dB | gain_lg, slow_cold | met |
+| gain_hg | 39 to 41 dB | 39.22 dB (to 39.38) | gain_hg, slow_cold | met |
+| gain_lg | 25 to 27 dB | 25.43 dB (to 25.56) | gain_lg, slow_cold | met |
 | bw_hg | ≥ 500 Hz | 1,454 Hz | ac_hg, slow_cold | met |
 | bw_lg | ≥ 7.5 kHz | 15.9 kHz | ac_lg, slow_cold | met |
-| noise_hg | ≤ 1.0 µVrms | 0.866 µVrms (0.745 at tt, 0.736 at slow_cold) | ac_hg, fast_hot | met |
-| noise_lg (stretch) | ≤ 5 µVrms | 3.88 µVrms | ac_lg, fast_hot | printed only |
-| thd_lg | ≤ −60 dB | −78.1 dB | thd_lg, slow_cold | met |
-| cmrr_hg | ≥ 80 dB | 106.5 dB (10 samples, 106.5 to 115.2) | cmrr_hg, tt sample 7 | met |
-| servo_offset | ≤ 1 dB | 0.69 dB | servo_hg, slow_cold vos −0.3 | open: the tt and fast_hot runs at vos +0.3 stop |
-| power | ≤ 20 µW | 17.9 µW | power, tt | met |
-| function | 39 to 41 dB | 39.33 dB (39.38 at tt, 39.46 at fast_hot) | channel, slow_cold | met |
-| function_tt | ≤ 1 dB | 0.66 dB | modes, tt | met |
-| loop_pm | ≥ 60° | 90.4° | stability, tt high gain | met |
-| cmfb_pm | ≥ 45° | 85.2° (single voltage injection, which read the loop without its non-dominant pole; see above) | stability, fast_hot low gain | met |
+| noise_hg | ≤ 1.0 µVrms | 0.921 µVrms (0.770 at tt, 0.758 at slow_cold) | ac_hg, fast_hot | met |
+| noise_lg (stretch) | ≤ 5 µVrms | 4.03 µVrms | ac_lg, fast_hot | met, printed only |
+| thd_lg | ≤ −60 dB | −65.2 dB (−68.9 at tt, −86.4 at fast_hot) | thd_lg, slow_cold | met |
+| cmrr_hg | ≥ 80 dB in every sample | 69.6 dB in sample 6; 93.8 to 110.4 dB in the other nine | cmrr_hg, tt | open, see signoff/pending |
+| servo_offset | ≤ 1 dB | 0.142 dB | servo_hg, slow_cold vos −0.3 | met |
+| power | ≤ 20 µW | 17.09 µW in either range | power, tt | met |
+| dr_hg | ≥ 64 dB | 75.8 dB (76.2 at slow_cold, 76.7 at tt) | model, fast_hot | met |
+| model_noise | ≤ 10 % | 1.7 % | model, fast_hot | met |
+| function | 39 to 41 dB | 39.27 dB (to 39.41) | channel, slow_cold | met |
+| function_tt | ≤ 1 dB | 0.67 dB | modes, tt | met |
+| loop_pm | ≥ 60° | 90.2° | stability, tt high gain | met |
+| cmfb_pm | ≥ 45° | 50.2° (67.5 to 71.6° in high gain) | stability, fast_hot low gain | met |
 | servo_pm | ≥ 60° | 90.0° | stability, slow_cold high gain | met |
 | startup | ≥ 0.1 µA | 0.208 µA | startup, slow_cold | met |
-| dr_hg, model_noise | | | model | open: the model is not built yet |
-| logic_bench, logic_slack_slow, logic_slack_fast, logic_route | | | logic, flow | open: not built yet |
+| logic_bench | 0 failures | 0 | logic (RTL and netlist) | met |
+| logic_slack_slow | ≥ 0 ns | 0.288 ns (hold) | flow | met |
+| logic_slack_fast | ≥ 0 ns | 0.122 ns (hold) | flow | met |
+| logic_route | 0 | 0 | flow | met |
 | ron_in (design review) | ≤ 5 kΩ | 4.15 kΩ | chopper, slow_cold | met |
 | ron_fb (design review) | ≤ 20 kΩ | 4.15 kΩ | chopper, slow_cold | met |
 | servo_leak (design review) | ≤ 100 fA | 60.5 fA | servo_leak, fast_hot | met |
-| servo_noise (design review) | ≤ 0.45 µVrms | 0.573 µVrms (0.462 at tt, 0.438 at slow_cold) | ac_hg, fast_hot | open: out of reach after three attempts |
-| servo_vg_step (design review) | ≤ 30 mV | 12.4 mV | servo_hg, slow_cold vos +0.3 | open: the same stops as servo_offset |
-| servo_margin (design review) | ≥ 25 mV | 25.29 mV | servo_hg, slow_cold vos +0.3 | open: the same stops as servo_offset |
+| servo_noise (design review) | ≤ 0.45 µVrms | 0.599 µVrms (0.492 at tt, 0.470 at slow_cold) | ac_hg, fast_hot | unmet, out of reach after three attempts |
+| servo_vg_step (design review) | ≤ 30 mV | 11.6 mV | servo_hg, slow_cold vos −0.3 | met |
+| servo_margin (design review) | ≥ 25 mV | 65.4 mV (from the measured swing) | servo_hg, slow_cold vos −0.3 | met |
 | startup_held (design review) | ≥ 0.1 µA | 0.208 µA | startup_held, slow_cold | met |
+| power_up (own row) | 39 to 41 dB | 39.28 dB | power_up, slow_cold, from a 0 V supply | met |
 | chopper_ron_in (chopper alone) | ≤ 5 kΩ | 4.15 kΩ | `signoff/chopper.toml`, slow_cold | met |
 | cap_array_ratio_hg (array alone) | ±1.2 % | −0.26 % | `signoff/cap_array.toml`, fast_hot | met |
-| ota_noise_40k (OTA alone) | ≤ 35 nV/√Hz | 24.6 nV/√Hz | `signoff/ota.toml`, fast_hot | met |
+| ota_noise_40k (OTA alone) | ≤ 35 nV/√Hz | 24.5 nV/√Hz | `signoff/ota.toml`, fast_hot | met |
 
-The THD bench also prints the output common-mode error at the tone's peaks (3.0 mV at fast_hot). The held-chopper benches find their operating point in two passes (`benches/lib/held_start.inc`, doc/notes/held-op-slow-cold.md): a pseudo-transient and a 20 s transient with the DC loops also closed by resistors settle the circuit's own point, and Newton then starts from it on every named node with the resistors out. signoff notes that these runs converged by the transient fallback, which is the first pass; the measured analyses start from Newton. Every open row stands in `signoff/pending` with its reason. The crossings of the ranges (`make crossings`, outside CI) are recorded in `doc/crossings.md`.
+The five planted faults are all caught. The low-gain THD at slow_cold is 13 dB worse than before the servo's charge-path resistors (doc/notes/thd-charge-path.md), and still 5 dB inside its row. The held-chopper benches find their operating point in two passes (`benches/lib/held_start.inc`): a pseudo-transient with its sources ramped and a 20 s transient with the DC loops closed by resistors settle the circuit's own point, and Newton then starts from it on every named node with the resistors out. signoff notes that these runs converged by the transient fallback, which is the first pass; the measured analyses start from Newton. Every open row stands in `signoff/pending` with its reason. The crossings of the ranges (`make crossings`, outside CI) are recorded in `doc/crossings.md`, the servo over electrode resistances in `doc/servo_sweep.md` and the model's long records in `doc/model_records.md`.
 
 ## Sign-off
 
@@ -148,7 +136,9 @@ Outside CI, `make crossings`, `make servo-sweep`, `make model-records` and `make
 
 ## Simulation time
 
-The transient benches run with tmax 0.5 µs and reltol 1e-3, over windows of 1 to 2.4 ms after 0.5 to 0.6 ms of settling, and the configuration lists the longest benches first (servo_hg, channel, modes, cmrr_hg, power, then the short ones). Only the channel, power and start-up benches simulate the logic's transistors, because their rows need them; modes runs the core on bench phases whose range edges fall where the logic's range flop moves (`doc/notes/bench-logic-cost.md`). In the clean-clone CI run of f824bbf the benches' runs took 125 CPU-minutes in all, and 136 with the faults' reruns, measured from each run's deck to its log while up to eight shared the machine; the first run with the drawn core took 197. The longest single runs were channel at slow_cold (483 s), the six servo_hg runs (175 to 449 s) and modes (295 s), so every run is under the 10 minutes that a run may take here. The ten cmrr_hg samples (2,417 s), servo_hg (2,198 s) and channel (1,195 s) take most of the time, and each is about twice what it would be with the schematic OTA, because Magic's extraction of the OTA has one instance a finger (271 MOS against the schematic's 49); a merged netlist halved the time but lost operating points (`doc/notes/ota-merged-fingers.md`). The whole CI run took 1,362 s of wall time and 138 CPU-minutes on 8 cores, of which the phachop sign-off took 1,325 s. The budget of about 100 CPU-minutes is not met and stands in `signoff/pending`.
+The transient benches run with tmax 0.5 µs and reltol 1e-3, over windows of 1 to 2.4 ms after 0.5 to 0.6 ms of settling, and the configuration lists the longest benches first. Only the channel, power and start-up benches simulate the logic's transistors, because their rows need them; modes runs the core on bench phases whose range edges fall where the logic's range flop moves (`doc/notes/bench-logic-cost.md`). The drawn OTA is simulated from its finger-merged extraction, which halves the transient benches' time against Magic's one instance a finger (`doc/notes/ota-merged-fingers.md`).
+
+In the clean-clone CI run of b81dd8a the benches' runs took 144 CPU-minutes, measured from each run's deck to its last log while up to eight shared the machine. The ten cmrr_hg samples took 3,617 s (356 to 530 s each, their searches now up to four runs), the three channel runs 1,271 s and the six servo_hg runs 1,267 s. The longest single run was channel at slow_cold, 602 s, just over the 10 minutes that a run may take here; with fewer runs sharing the machine it took 428 s (doc/notes/ota-merged-fingers.md). The whole CI run took 1,652 s of wall time on 8 cores, of which the phachop sign-off took 1,581 s. The budget of about 100 CPU-minutes and the 10-minute bound under full load are not met and stand in `signoff/pending`.
 
 ## Area
 

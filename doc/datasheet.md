@@ -7,7 +7,7 @@ Every figure names its source:
 - **model**: the Python model (`model/phachop_model.py`), fed by block simulations at the same corner;
 - **hand**: a calculation from the schematic's values, shown with the figure.
 
-The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). "CI run" is the clean-clone CI run of 0ebc017; "single runs" are `signoff sim` runs of the committed benches at ebfd5c2, in the run folders named.
+The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (ff, 1.3 V, 70 °C). "CI run" is the clean-clone CI run of b81dd8a (`bash .ci/run` with an empty HOME, SIGNOFF OPEN); "single runs" are `signoff sim` runs of the same benches, in the run folders named.
 
 ## Ports
 
@@ -37,9 +37,9 @@ The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (f
 | high gain at 200 Hz | 39.22 dB (slow_cold) to 39.38 dB | extracted, CI run, gain_hg |
 | low gain at 1 kHz | 25.43 dB (slow_cold) to 25.56 dB | extracted, CI run, gain_lg |
 | whole channel with its logic, 100 Hz, from reset release | 39.27 to 39.41 dB | extracted, CI run, channel |
-| gain change with ±300 mV of electrode offset | 0.005 to 0.142 dB | extracted, single runs build/coord/shg6_*, servo_hg |
-| high-gain bandwidth (−3 dB) | 1,454 Hz (slow_cold), 1,748 Hz (tt), 2,104 Hz (fast_hot) | extracted, single runs build/coord/op/r_ac_hg_*, choppers held |
-| low-gain bandwidth | 15.9 kHz (slow_cold), 19.1 kHz (tt), 22.9 kHz (fast_hot) | extracted, single runs build/coord/op/r_ac_lg_* |
+| gain change with ±300 mV of electrode offset | 0.005 to 0.142 dB | extracted, CI run, servo_hg |
+| high-gain bandwidth (−3 dB) | 1,454 Hz (slow_cold), 1,748 Hz (tt), 2,104 Hz (fast_hot) | extracted, CI run, ac_hg, choppers held |
+| low-gain bandwidth | 15.9 kHz (slow_cold), 19.1 kHz (tt), 22.9 kHz (fast_hot) | extracted, CI run, ac_lg |
 | high-pass corner | 0.205 Hz (slow_cold), 0.263 Hz (tt), 0.292 Hz (fast_hot) | model, build/model2_work/sc2, build/model_records |
 
 The gains are least-squares fits of a tone to the difference of two runs from one start, with and without the tone. The bandwidths come from an AC analysis with the choppers held in one phase.
@@ -50,9 +50,9 @@ The gains are least-squares fits of a tone to the difference of two runs from on
 
 | figure | value | source |
 |---|---|---|
-| high gain, 1 Hz to 200 Hz, input referred | 0.758 µVrms (slow_cold), 0.770 (tt), 0.921 (fast_hot) | extracted, single runs build/coord/op/r_ac_hg_* |
+| high gain, 1 Hz to 200 Hz, input referred | 0.758 µVrms (slow_cold), 0.770 (tt), 0.921 (fast_hot) | extracted, CI run, ac_hg |
 | of which the servo | 0.470, 0.492, 0.599 µVrms | same runs |
-| low gain, 1 Hz to 7.5 kHz | 3.97, 3.87, 4.03 µVrms | extracted, single runs build/coord/op/r_ac_lg_* |
+| low gain, 1 Hz to 7.5 kHz | 3.97, 3.87, 4.03 µVrms | extracted, CI run, ac_lg |
 | high gain, model against transistors | 0.749 against 0.758 µVrms at slow_cold, 0.760 against 0.770 at tt, 0.905 against 0.921 at fast_hot | model, build/model2_work/sc2, build/model_records, build/model2_work/fh2 |
 
 The noise is an estimate, as the specification defines it, because ngspice has no periodic noise analysis. A .noise run with the choppers held in phase 1 gives each device's output noise. Devices ahead of the demodulator (input chopper, capacitor array, the OTA's pair, tail and sinks) are taken at 40 kHz with the π²/8 fold-back of the odd harmonics and applied over the band. Devices after it (cascodes, tops, CMFB, servo, bias) are integrated at baseband. The electrode resistors are noiseless in this estimate.
@@ -65,8 +65,9 @@ The servo's share is over the design review's 0.45 µVrms at every corner; it is
 
 | figure | value | source |
 |---|---|---|
-| low-gain THD, 40 mVpp at 1 kHz | −65.2 dB (slow_cold), −68.8 dB (tt), −85.9 dB (fast_hot) | extracted; slow_cold single run build/coord/thd/sc, tt and fast_hot CI run |
-| high-gain dynamic range (rms input at −60 dB THD over the integrated noise) | 76.2 dB (slow_cold), 76.7 dB (tt), 75.8 dB (fast_hot) | model, build/model2_work/sc3, tt3, fh2 |
+| low-gain THD, 40 mVpp at 1 kHz | −65.2 dB (slow_cold), −68.9 dB (tt), −86.4 dB (fast_hot) | extracted, CI run, thd_lg |
+| high-gain dynamic range (rms input at −60 dB THD over the integrated noise) | 76.2 dB (slow_cold), 76.7 dB (tt), 75.8 dB (fast_hot) | model, CI run |
+| model's integrated noise against the transistors' | 1.1 to 1.7 % | model, CI run |
 
 The model's THD comes from the OTA's static curves through the loop and reads about −111 dB at the THD bench's point, far below the transistors' figure. Its −60 dB point sits at the output stage's compression knee, so the dynamic range is less affected, but the model's THD curves are optimistic. The low-gain THD at slow_cold fell by 13 dB with the servo's charge-path resistors (doc/notes/thd-charge-path.md).
 
@@ -76,7 +77,7 @@ The model's THD comes from the OTA's static curves through the loop and reads ab
 
 | figure | value | source |
 |---|---|---|
-| CMRR at 200 Hz, high gain, ten mismatch samples at tt | 93.8 to 110.4 dB in nine samples, 69.6 dB in sample 6 | extracted, single run build/coord/cmrr10e |
+| CMRR at 200 Hz, high gain, ten mismatch samples at tt | 93.8 to 110.4 dB in nine samples, 69.6 dB in sample 6 | extracted, CI run, cmrr_hg |
 | differential input impedance, 50 Hz and 200 Hz | 1.36 MΩ (slow_cold), 1.45 MΩ (tt), 1.58 MΩ (fast_hot) | extracted, zin_diff, chopper running |
 | common-mode input impedance at 50 Hz | 0.43 GΩ (slow_cold), 0.45 GΩ (tt), 0.27 GΩ (fast_hot) | extracted, zin_cm |
 | common-mode input impedance at 200 Hz | 0.107 GΩ (slow_cold), 0.116 GΩ (tt), 0.119 GΩ (fast_hot) | extracted, zin_cm |
@@ -89,9 +90,9 @@ The input chopper turns Cin into a switched-capacitor resistor of 1/(2·f_ch·Ci
 |---|---|---|
 | output ripple at 40 kHz, no input, no mismatch, high gain | 0.23 mVpp (slow_cold), 0.23 (tt), 0.38 (fast_hot) | extracted, ripple (build/datasheet/ripple_*) |
 | the same in low gain | 0.45, 0.57, 0.94 mVpp | same runs |
-| output ripple with ±300 mV of electrode offset, high gain | 39.8 to 51.3 mVpp | extracted, single runs build/coord/shg6_*, servo_hg |
+| output ripple with ±300 mV of electrode offset, high gain | 39.8 to 51.3 mVpp | extracted, CI run, servo_hg |
 | output ripple in mismatch samples at tt, high gain | 10 mVpp (sample 9), 207 mVpp (sample 6) | extracted, single runs build/coord/s9, s6 |
-| servo start that cancels a sample's output offset (hp_v) | −46 to +76 mV over ten samples, −18.6 to +30.3 mV referred to the input by Chp/Cin | extracted, build/coord/cmrr10e |
+| servo start that cancels a sample's output offset (hp_v) | −46 to +76 mV over ten samples, −18.6 to +30.3 mV referred to the input by Chp/Cin | extracted, CI run, cmrr_hg (and single run build/coord/cmrr10e) |
 | output offset after the servo settles | not simulated | see below |
 
 The offset that the servo must cancel in a mismatch sample is read from the CMRR bench's search, the servo start (hp_v) that brings the output's mean within 50 mV. It holds the chopped path's residual offset and the charge state that the bench's start leaves on the input capacitors, which have not been separated; in the earlier state the servo's own input pair gave most of it (doc/notes/cmrr-sample-offset.md). Once settled, the servo nulls the output's DC up to its own input offset. Settling takes minutes (recovery below), which no transient of the channel reaches, so the settled output offset has not been simulated. By the kit's mismatch coefficients the servo's input pair and source followers give about 0.2 mV (one sigma) at the output; this is a hand estimate and not a simulation.
@@ -120,10 +121,10 @@ The OTA measures 272.5 by 419.5 µm. The servo's 100 pF integrating capacitors a
 
 | figure | value | source |
 |---|---|---|
-| bench failures (mismatches, unknown outputs, coverage holes) | 0 | Icarus, RTL and synthesised netlist, logic bench |
+| bench failures (mismatches, unknown outputs, coverage holes) | 0 | Icarus, RTL and synthesised netlist, CI run, logic |
 | worst slack at the slow corner, 5 % derate | 0.288 ns (hold) | OpenROAD flow, routed |
 | worst slack at the fast corner, 5 % derate | 0.122 ns (hold) | same |
-| detailed-route violations | 0 | same |
+| detailed-route violations | 0 | same (CI run, flow) |
 
 ## Exceptions
 - The OTA's input pair is sg13_hv_pmos, where the specification names an sg13_lv PMOS pair. The thin-oxide pairs' gate current forced pseudo-resistors that put the input corner at 14 to 200 Hz (doc/notes/ota-gate-leakage.md).
