@@ -93,35 +93,35 @@ def plot(curves, folder):
     folder.mkdir(parents=True, exist_ok=True)
     style = {"tt": "-", "slow_cold": "--", "fast_hot": ":"}
 
+    def finish(figure, axis, title, xlabel, ylabel, name, fontsize=6, which="both"):
+        axis.set_xlabel(xlabel)
+        axis.set_ylabel(ylabel)
+        axis.set_title(title)
+        axis.grid(True, which=which, alpha=0.3)
+        axis.legend(fontsize=fontsize)
+        figure.tight_layout()
+        figure.savefig(folder / name, dpi=110)
+        plt.close(figure)
+
+    # GAIN
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner, table in curves.items():
         if table:
             frequency, high, low = zip(*table["gain"])
             axis.semilogx(frequency, high, "C0" + style[corner], label=f"40 dB, {corner}")
             axis.semilogx(frequency, low, "C1" + style[corner], label=f"26 dB, {corner}")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("gain (dB)")
-    axis.set_title("Gain against frequency (model)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(folder / "gain_model.png", dpi=110)
-    plt.close(figure)
+    finish(figure, axis, "Gain against frequency (model)", "frequency (Hz)", "gain (dB)", "gain_model.png")
 
+    # NOISE
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner, table in curves.items():
         if table:
             frequency, density = zip(*table["noise"])
             axis.loglog(frequency, density, "C0" + style[corner], marker="o", label=corner)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise (nV/√Hz)")
-    axis.set_title("High-gain input-referred noise density (model)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(folder / "noise_model.png", dpi=110)
-    plt.close(figure)
+    finish(figure, axis, "High-gain input-referred noise density (model)", "frequency (Hz)",
+           "input noise (nV/√Hz)", "noise_model.png", fontsize=7)
 
+    # DISTORTION
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner, table in curves.items():
         if table:
@@ -129,14 +129,8 @@ def plot(curves, folder):
                 amplitude, thd = zip(*table["thd"][gain_range])
                 axis.plot(amplitude, thd, colour + style[corner], marker=".", label=f"{label}, {corner}")
     axis.axhline(-60, color="k", linewidth=0.8)
-    axis.set_xlabel("peak differential input (mV)")
-    axis.set_ylabel("THD (dB)")
-    axis.set_title("THD against amplitude (model)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(folder / "thd_model.png", dpi=110)
-    plt.close(figure)
+    finish(figure, axis, "THD against amplitude (model)", "peak differential input (mV)", "THD (dB)",
+           "thd_model.png", which="major")
 
 
 def main(argv=None):
