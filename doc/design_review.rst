@@ -253,6 +253,9 @@ covers it. Benches are named as in ``signoff/phachop.toml``.
        failed Newton and stepping at slow_cold (gain_hg). After power-up the
        servo holds its outputs 0.15 V above vmid and draws about 125 µA for
        1.2 ms (doc/notes/servo-power-up-current.md, pending).
+       A release during the supply ramp leaves the ramp's charge on the
+       OTA inputs and no gain for seconds, so the datasheet's operating
+       conditions hold rst_n low until vdd is in range and 55 µs after.
      - ``power_up`` at slow_cold (the project's own row), ``channel``,
        ``power``
    * - R21

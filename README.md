@@ -29,7 +29,7 @@ The closed-loop gain is Cin/Cfb, and the OTA's gm against Cout sets the bandwidt
 | outp, outn | out | differential output around vcm_out, 2 pF a side |
 | ph1, ph2 | in | 40 kHz two-phase non-overlapping clock |
 | hg | in | 1 selects 40 dB, 0 selects 26 dB |
-| rst_n | in | active low, clears the servo integrator, ties the OTA inputs to their common mode and forces 40 dB |
+| rst_n | in | active low, clears the servo integrator, ties the OTA inputs to their common mode and forces 40 dB; must be low at power-up (see Operating conditions in the datasheet) |
 
 ## Departures from the specification
 

@@ -18,7 +18,7 @@ The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (f
 | outp, outn | output | differential output, common mode at vcm_out |
 | ph1, ph2 | input | non-overlapping 40 kHz chopping phases; ph1 also clocks the synchronisers |
 | hg | input | 1 selects 40 dB, 0 selects 26 dB; takes effect on the second ph1 rise |
-| rst_n | input | 0 holds the channel in reset (servo cleared, OTA inputs tied to their common mode); asserts at once, releases on the second ph1 rise |
+| rst_n | input | 0 holds the channel in reset (servo cleared, OTA inputs tied to their common mode); asserts at once, releases on the second ph1 rise; must be low at power-up (see Operating conditions) |
 
 ## Operating conditions
 
@@ -29,6 +29,7 @@ The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.1 V, 0 °C) and fast_hot (f
 | chopping clock | 40 kHz, two phases with a gap |
 | electrode offset | ±300 mV differential DC |
 | load | 2 pF a side (the benches' load) |
+| reset at power-up | rst_n low from power-up until vdd is within 1.1 to 1.3 V and for at least 55 µs after. A release during the supply ramp fails: the OTA inputs keep the ramp's charge and the channel has no gain for seconds. |
 
 ## Gain and bandwidth
 
