@@ -65,7 +65,7 @@ signoff: all
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-check: all test signoff
+check: all test latchup signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

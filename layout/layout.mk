@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png latchup
 
 layout: $(LAYOUTS) build/layout/ota_merged.spice
 
@@ -16,6 +16,16 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "no $@"; exit 1; }
+
+# LATCH-UP
+# Every part of N+Activ in the substrate within 20 um of a substrate tie
+# (LU.b). The kit's deck passes a shape that a tie reaches anywhere, so a
+# tall one is judged here part by part.
+latchup: $(LAYOUTS)
+	@for cell in $(DRAWN); do \
+	  echo "latch-up distance of $$cell:"; \
+	  $(PYTHON) scripts/latchup.py build/layout/$$cell.gds --top $$cell || exit 1; \
+	done
 
 # The README's picture of each drawn block, committed; run by hand after a
 # layout change. Needs the klayout Python module ($PYTHON_EXE here).

@@ -181,6 +181,9 @@ set pitch 0.6
 set clearance 0.8
 set well_clearance 1.6
 set tie_pitch 1.0
+# An NMOS finger taller than this, in um, gets substrate ties at its sides:
+# the row's tie above is 20 um (LU.b) from only the upper part of a 30 um one.
+set tall_finger 10.0
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -401,6 +404,26 @@ foreach row [lreverse $rows] {
             }
             rect m2 [expr {$left_riser - 0.15}] [expr {$tap_y - 0.15}] [expr {$riser + 0.15}] [expr {$tap_y + 0.15}]
             lappend row_wells [list $well [expr {$left_riser - 0.15}] [expr {$riser + 0.15}] [expr {$dy + [lindex $first_column 1]}]]
+            set x [expr {$riser + 0.15}]
+        } elseif {$w / $nf > $tall_finger} {
+            # A substrate tie up both sides of a tall NMOS keeps its lower
+            # end within the latch-up distance; metal1 takes each to the row's
+            # vss tie track.
+            set left_riser [expr {$dx + ([lindex $first_column 0] + [lindex $first_column 2]) / 2.0 - 0.8}]
+            set riser [expr {$x + 0.8}]
+            set tap psd
+            set tap_contact psc
+            if {[string match hv_* $device]} {
+                set tap hvpsd
+                set tap_contact hvpsc
+            }
+            set diffusion_bottom [expr {$dy + [lindex $first_column 1] - 0.07}]
+            set diffusion_top [expr {$dy + [lindex $first_column 3] + 0.07}]
+            foreach side [list $left_riser $riser] {
+                rect $tap [expr {$side - 0.15}] $diffusion_bottom [expr {$side + 0.15}] $diffusion_top
+                rect $tap_contact [expr {$side - 0.08}] [expr {$diffusion_bottom + 0.1}] [expr {$side + 0.08}] [expr {$diffusion_top - 0.1}]
+                lappend risers [list $row_name vss $side $diffusion_bottom]
+            }
             set x [expr {$riser + 0.15}]
         }
         if {$x > $right_edge} {set right_edge $x}

@@ -37,7 +37,7 @@ The closed-loop gain is Cin/Cfb, and the OTA's gm against Cout sets the bandwidt
 
 ## Layout
 
-The core is drawn: the three choppers, the capacitor array and the OTA with its demodulator, each by one short Magic script in `layout/` that uses the kit's device generators and places, matches and wires by hand. `make layout` writes their GDS into `build/layout`. Each is DRC clean in the kit's KLayout deck, matches its schematic in Netgen and is extracted with capacitance only, and each has its own configuration with one row on the block alone. Every channel bench simulates the three drawn blocks from their extracted netlists; the CMFB, servo, cap_out and bias blocks are simulated from their schematics, with junction areas and an estimated wire load on each long or high-impedance net (0.1 fF per µm of Metal2 over the route it stands for, `doc/notes/wire-loads-operating-point.md`).
+The core is drawn: the three choppers, the capacitor array and the OTA with its demodulator, each by one short Magic script in `layout/` that uses the kit's device generators and places, matches and wires by hand. `make layout` writes their GDS into `build/layout`. Each is DRC clean in the kit's KLayout deck, has every part of its N+Activ within the 20 µm of rule LU.b from a substrate tie (`make latchup`: largest distance 11.91 µm in the OTA, 4.81 µm in the chopper, 3.25 µm in the capacitor array, on the drawn layouts; the deck judges whole shapes, so a tall one is judged here part by part), matches its schematic in Netgen and is extracted with capacitance only, and each has its own configuration with one row on the block alone. Every channel bench simulates the three drawn blocks from their extracted netlists; the CMFB, servo, cap_out and bias blocks are simulated from their schematics, with junction areas and an estimated wire load on each long or high-impedance net (0.1 fF per µm of Metal2 over the route it stands for, `doc/notes/wire-loads-operating-point.md`).
 
 | block | script | size | matching | own configuration and row |
 |---|---|---|---|---|
@@ -112,7 +112,7 @@ The main job, the whole channel with its logic amplifying a 100 Hz tone from res
 
     make tt
 
-The tests, which build everything from source, run the scripts' tests and the whole sign-off on every configuration, and print the pending list (this is what CI runs):
+The tests, which build everything from source, run the scripts' tests, the latch-up distance of each drawn layout and the whole sign-off on every configuration, and print the pending list (this is what CI runs):
 
     make check
 
@@ -129,7 +129,7 @@ Outside CI, `make crossings`, `make servo-sweep`, `make model-records` and `make
 | `layout/` | Magic Tcl scripts of the drawn blocks (chopper, capacitor array, OTA) and their make rules |
 | `model/` | the channel's Python model and its record runs |
 | `flow/` | chop_ctrl's OpenROAD configuration and constraints |
-| `scripts/` | synthesis to kit cells, the command benches, the noise-group estimate, the tone fit, the area estimate, the pictures |
+| `scripts/` | synthesis to kit cells, the command benches, the noise-group estimate, the tone fit, the area estimate, the latch-up distance, the pictures |
 | `crossings/`, `sweeps/` | runs outside CI: the crossings, the servo sweep, the datasheet's impedance and ripple runs |
 | `tests/` | tests of the scripts and the model, the logic testbench, their cases, and the planted faults |
 | `doc/` | datasheet, design review table, records, pictures and notes on every design failure met |

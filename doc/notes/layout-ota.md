@@ -23,7 +23,7 @@ The rows from the top down:
 | references | sink bias diodes, booster reference (Mnc_boost_fol as one 30 µm finger), Mpr_rep (40 fingers of 3 µm) | substrate |
 | chain_p, chain_n | the six-device pseudo-resistor chain to each input | substrate |
 
-Each well is tied inside the block to the bulk net that the schematic gives it: vdd for the thin-oxide PMOS, tail for the thick-oxide pair, and bt_p and bt_n for the boosters' input pairs. A tap row runs above each row's gate channel. A PMOS strip also has a tap under its fingers and one up each side, so that no part of a 40 µm finger is further than the kit's latch-up distance of 20 µm from a tap (`doc/notes/layout-ota-latch-up-taps.md`).
+Each well is tied inside the block to the bulk net that the schematic gives it: vdd for the thin-oxide PMOS, tail for the thick-oxide pair, and bt_p and bt_n for the boosters' input pairs. A tap row runs above each row's gate channel. A PMOS strip also has a tap under its fingers and one up each side, so that no part of a 40 µm finger is further than the kit's latch-up distance of 20 µm from a tap (`doc/notes/layout-ota-latch-up-taps.md`). An NMOS strip with fingers over 10 µm tall has a substrate tie up each side for the same reason (`doc/notes/layout-ota-substrate-ties.md`).
 
 Every device is drawn with the schematic's finger width, w/ng. The kit's models depend on the width of each finger, and LVS does not see it, because it compares the total W of merged fingers. Wider or narrower fingers had moved the folding nodes by 35 mV and cost up to 19 dB of open-loop gain (`doc/notes/layout-ota-finger-width.md`). Wide sink and top fingers had also put the channel's outputs 159 mV below their common-mode target and raised the baseband noise (`doc/notes/layout-ota-baseband-noise.md`). A device whose L of 10 to 60 µm would make one row too long is spread over several rows of equal strips:
 
