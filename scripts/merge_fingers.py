@@ -4,7 +4,9 @@
 Magic writes one instance a finger. Fingers that share their nets (drain and
 source in either order), model, length and every other parameter become one
 instance of ng fingers, with widths, junction areas and perimeters added.
-Every other line is kept as written.
+A merged device takes the orientation of most of its width, and one split
+evenly has its drain on the gate's net where it is a diode, so that the
+result does not depend on the order in which Magic lists the fingers. Every other line is kept as written.
 """
 
 import argparse
@@ -14,6 +16,7 @@ from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 ADDED = ("w", "ad", "as", "pd", "ps")
+SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
@@ -59,6 +62,17 @@ def parse_mos(line):
     return name, (drain, gate, source, bulk), model, params
 
 
+def orientation(group, gate, ends):
+    """Drain net of a merged device."""
+    widths = group["w_by_drain"]
+    most = max(widths.values())
+    if list(widths.values()).count(most) == 1:
+        return max(widths, key=widths.get)
+    if ends[0] != ends[1] and gate in ends:
+        return gate
+    return group["first"]
+
+
 def merge(text):
     lines = joined_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
@@ -77,14 +91,16 @@ def merge(text):
             fixed = tuple(sorted((k, v) for k, v in params.items() if k not in ADDED + ("ng",)))
             key = (model, gate, bulk, ends, fixed)
             if key not in groups:
-                groups[key] = {"name": name, "drain": drain, "source": source, "ng": 0,
+                groups[key] = {"name": name, "first": drain, "ng": 0, "w_by_drain": {},
                                **{k: 0.0 for k in ADDED}}
                 order.append(key)
                 out.append(key)
             group = groups[key]
             group["ng"] += int(value(params.get("ng", "1")))
-            # a finger drawn the other way round adds its drain to the source
-            swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"} if drain != group["drain"] else {}
+            width = value(params["w"])
+            group["w_by_drain"][drain] = group["w_by_drain"].get(drain, 0.0) + width
+            # sums are kept with the drain on ends[0]
+            swap = SWAP if drain != ends[0] else {}
             for k in ADDED:
                 group[swap.get(k, k)] += value(params.get(k, "0"))
         else:
@@ -95,12 +111,15 @@ def merge(text):
         if isinstance(item, str):
             text_out.append(item)
             continue
-        model, gate, bulk, _, fixed = item
+        model, gate, bulk, ends, fixed = item
         group = groups[item]
-        sized = " ".join(f"{k}={group[k]:.6g}" for k in ADDED)
+        drain = orientation(group, gate, ends)
+        source = ends[1] if drain == ends[0] else ends[0]
+        swap = SWAP if drain != ends[0] else {}
+        sized = " ".join(f"{k}={group[swap.get(k, k)]:.6g}" for k in ADDED)
         rest = " ".join(f"{k}={v}" for k, v in fixed if k != "l")
         length = dict(fixed)["l"]
-        text_out.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
+        text_out.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} "
                         f"{sized} l={length} ng={group['ng']} {rest}".rstrip())
     return "\n".join(text_out) + "\n", len(order)
 

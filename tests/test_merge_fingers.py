@@ -80,3 +80,40 @@ def test_missing_netlist_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"),
                              "-o", str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode == 1
+
+
+DIODE = {
+    "a": "X1 vg vg vs vss sg13_hv_nmos ad=1p pd=2u as=3p ps=4u w=3u l=2u\n",
+    "b": "X2 vs vg vg vss sg13_hv_nmos ad=5p pd=6u as=7p ps=8u w=3u l=2u\n",
+}
+
+
+@pytest.mark.parametrize("first,second", [("a", "b"), ("b", "a")])
+def test_an_evenly_split_diode_has_its_drain_on_the_gate_in_either_order(first, second):
+    text = ".subckt t vg vs vss\n" + DIODE[first] + DIODE[second] + ".ends\n"
+    merged, _ = merge_fingers.merge(text)
+    (nets, params), = devices(merged).values()
+    assert nets[:3] == ["vg", "vg", "vs"]
+    # X1's drain is vg with ad 1p; X2's end on vg is its source, as 7p
+    assert float(params["ad"]) == pytest.approx(8e-12)
+    assert float(params["as"]) == pytest.approx(8e-12)
+    assert float(params["pd"]) == pytest.approx(10e-6)
+    assert float(params["ps"]) == pytest.approx(10e-6)
+
+
+def test_most_of_the_width_sets_the_orientation():
+    text = (".subckt t a b g vss\n"
+            "X1 b g a vss sg13_lv_nmos ad=1p pd=1u as=2p ps=2u w=1u l=1u\n"
+            "X2 a g b vss sg13_lv_nmos ad=3p pd=3u as=4p ps=4u w=1u l=1u\n"
+            "X3 a g b vss sg13_lv_nmos ad=3p pd=3u as=4p ps=4u w=1u l=1u\n"
+            ".ends\n")
+    merged, _ = merge_fingers.merge(text)
+    (nets, params), = devices(merged).values()
+    assert nets[:3] == ["a", "g", "b"]
+    # the same as a diode, whose gate net is on its minority's drain
+    merged, _ = merge_fingers.merge(text.replace(" g ", " b "))
+    (nets, _), = devices(merged).values()
+    assert nets[:3] == ["a", "b", "b"]
+    # on a: X1's as 2p and the others' ad 3p each; on b: 1p and 4p each
+    assert float(params["ad"]) == pytest.approx(8e-12)
+    assert float(params["as"]) == pytest.approx(9e-12)
