@@ -138,7 +138,7 @@ Outside CI, `make crossings`, `make servo-sweep`, `make model-records` and `make
 
 The transient benches run with tmax 0.5 µs and reltol 1e-3, over windows of 1 to 2.4 ms after 0.5 to 0.6 ms of settling, and the configuration lists the longest benches first. Only the channel, power and start-up benches simulate the logic's transistors, because their rows need them; modes runs the core on bench phases whose range edges fall where the logic's range flop moves (`doc/notes/bench-logic-cost.md`). The drawn OTA is simulated from its finger-merged extraction, which halves the transient benches' time against Magic's one instance a finger (`doc/notes/ota-merged-fingers.md`).
 
-In the clean-clone CI run of b81dd8a the benches' runs took 144 CPU-minutes, measured from each run's deck to its last log while up to eight shared the machine. The ten cmrr_hg samples took 3,617 s (356 to 530 s each, their searches now up to four runs), the three channel runs 1,271 s and the six servo_hg runs 1,267 s. The longest single run was channel at slow_cold, 602 s, just over the 10 minutes that a run may take here; with fewer runs sharing the machine it took 428 s (doc/notes/ota-merged-fingers.md). The whole CI run took 1,652 s of wall time on 8 cores, of which the phachop sign-off took 1,581 s. The budget of about 100 CPU-minutes and the 10-minute bound under full load are not met and stand in `signoff/pending`.
+In the clean-clone CI run of b81dd8a the benches' runs took 144 CPU-minutes, measured from each run's deck to its last log while up to eight shared the machine. The ten cmrr_hg samples took 3,617 s (356 to 530 s each, their searches now up to four runs), the three channel runs 1,271 s and the six servo_hg runs 1,267 s. The longest single run was channel at slow_cold, 602 s, just over the 10 minutes that a run may take here; with fewer runs sharing the machine it took 428 s (doc/notes/ota-merged-fingers.md). The whole CI run took 1,652 s of wall time on 8 cores, of which the phachop sign-off took 1,581 s. In the clean-clone CI run of 17ac008, on a slower machine where the channel run at tt of e819f2b took 652 s alone, CI used 330 CPU-minutes of user time and took 53.6 minutes, with channel at slow_cold the longest run at 1,151 s. The budget of about 100 CPU-minutes and the 10-minute bound under full load are not met and stand in `signoff/pending`.
 
 ## Area
 
